@@ -1,0 +1,200 @@
+# =============================================================================
+# post.py       Oscillator bench figures and run validity checks
+# =============================================================================
+
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from melquad.fit import (MeasurementError, coherent_fit, cycle_envelope,
+                         envelope_drift, envelope_ripple, peak_ratio,
+                         phase_difference, read_wave, settle_time)
+
+OUTPUTS        = ("out_i", "out_q")
+WAVE_FILE      = "wave.txt"
+ANALYSIS_SPAN  = 10e-6
+SETTLE_BAND    = 0.10
+MAX_DRIFT      = 0.01
+MIN_AMPLITUDE  = 0.050
+DEAD_SWING     = 0.005
+MAX_DETUNING   = 0.50
+MIN_PEAK_RATIO = 0.95
+RANGE_HI_MHZ   = 4.0
+RANGE_LO_MHZ   = 1.0
+
+
+@dataclass
+class Oscillation:
+    freq_mhz:            float
+    amplitude_i_mv:      float
+    amplitude_q_mv:      float
+    phase_error_deg:     float
+    imbalance_pct:       float
+    thd_i_pct:           float
+    thd_q_pct:           float
+    settle_us:           float
+    envelope_ripple_pct: float
+
+
+# -----------------------------------------------------------------------------
+# One oscillating window
+# -----------------------------------------------------------------------------
+
+def analyse(time, signals, nominal_mhz, start_us, end_us=None):
+    """Figures of one run of the oscillator from start_us to end_us (or the end
+    of the record). Raises MeasurementError when the run is not a settled,
+    unclipped oscillation near its nominal frequency."""
+    start = start_us * 1e-6
+    end = time[-1] if end_us is None else end_us * 1e-6
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasurementError(f"the window {start * 1e6:g} us to {end * 1e6:g} us "
+                               f"is not inside the record, {time[0] * 1e6:g} us "
+                               f"to {time[-1] * 1e6:g} us")
+    if end - start < ANALYSIS_SPAN:
+        raise MeasurementError(f"the run after {start * 1e6:g} us is shorter than "
+                               f"the {ANALYSIS_SPAN * 1e6:g} us analysis window")
+    keep = (time >= start) & (time <= end)
+    time = time[keep]
+    signals = {name: signals[name][keep] for name in OUTPUTS}
+
+    # Dead outputs
+    tail = time >= time[-1] - ANALYSIS_SPAN
+    for name, signal in signals.items():
+        swing = (signal[tail].max() - signal[tail].min()) / 2
+        if swing < DEAD_SWING:
+            raise MeasurementError(f"{name} is not oscillating, half its swing over "
+                                   f"the last {ANALYSIS_SPAN * 1e6:g} us is "
+                                   f"{swing * 1e3:.4g} mV")
+
+    # Coherent fit
+    fits = coherent_fit(time, signals, ANALYSIS_SPAN)
+    for name, fit in fits.items():
+        if fit.amplitude < MIN_AMPLITUDE:
+            raise MeasurementError(f"{name} amplitude {fit.amplitude * 1e3:.4g} mV "
+                                   f"is under {MIN_AMPLITUDE * 1e3:g} mV")
+    frequency = fits["out_i"].frequency
+    detuning = frequency / (nominal_mhz * 1e6) - 1
+    if abs(detuning) > MAX_DETUNING:
+        raise MeasurementError(f"frequency {frequency / 1e6:.4g} MHz is "
+                               f"{100 * detuning:+.1f}% from nominal {nominal_mhz:g} MHz")
+
+    # Envelope checks
+    settle = []
+    ripple = []
+    for name, fit in fits.items():
+        envelope = cycle_envelope(time, signals[name], frequency, start)
+        tail_cycles = envelope.since(time[-1] - ANALYSIS_SPAN)
+        if len(tail_cycles.amplitudes) < 3:
+            raise MeasurementError(f"{name} has {len(tail_cycles.amplitudes)} whole "
+                                   f"cycles in the last {ANALYSIS_SPAN * 1e6:g} us")
+
+        drift = envelope_drift(tail_cycles, ANALYSIS_SPAN)
+        if abs(drift) >= MAX_DRIFT:
+            raise MeasurementError(f"{name} envelope changes by {100 * drift:+.2f}% "
+                                   f"over the last {ANALYSIS_SPAN * 1e6:g} us, so the "
+                                   f"oscillation has not settled")
+
+        # A hard clip at 90% of the peak holds both peaks near 93% of the
+        # fundamental, while smooth distortion of 2% THD moves them by about 2%.
+        flatness = peak_ratio(signals[name][tail], fit)
+        if flatness < MIN_PEAK_RATIO:
+            raise MeasurementError(f"{name} is clipped, its lower peak is "
+                                   f"{100 * flatness:.1f}% of the fundamental "
+                                   f"amplitude (limit {100 * MIN_PEAK_RATIO:g}%)")
+
+        try:
+            settle.append(settle_time(envelope, fit.amplitude, SETTLE_BAND, start))
+        except MeasurementError as error:
+            raise MeasurementError(f"{name}: {error}") from None
+        ripple.append(envelope_ripple(tail_cycles))
+
+    # Figures
+    amplitude_i = fits["out_i"].amplitude
+    amplitude_q = fits["out_q"].amplitude
+    phase = phase_difference(fits["out_i"], fits["out_q"])
+    return Oscillation(
+        freq_mhz=frequency / 1e6,
+        amplitude_i_mv=1e3 * amplitude_i,
+        amplitude_q_mv=1e3 * amplitude_q,
+        phase_error_deg=abs(phase) - 90.0,
+        imbalance_pct=100 * (amplitude_i - amplitude_q) / ((amplitude_i + amplitude_q) / 2),
+        thd_i_pct=100 * fits["out_i"].thd,
+        thd_q_pct=100 * fits["out_q"].thd,
+        settle_us=1e6 * max(settle),
+        envelope_ripple_pct=100 * max(ripple),
+    )
+
+
+# -----------------------------------------------------------------------------
+# Bench modes
+# -----------------------------------------------------------------------------
+
+def oscillator_figures(time, signals, nominal_mhz, enable_us):
+    run = analyse(time, signals, nominal_mhz, enable_us)
+    return list(vars(run).items())
+
+
+def range_figures(time, signals, switch_us, enable_us):
+    high = analyse(time, signals, RANGE_HI_MHZ, enable_us, switch_us)
+    low = analyse(time, signals, RANGE_LO_MHZ, switch_us)
+    return [
+        ("ratio",                  high.freq_mhz / low.freq_mhz),
+        ("freq_hi_mhz",            high.freq_mhz),
+        ("freq_lo_mhz",            low.freq_mhz),
+        ("settle_after_switch_us", low.settle_us),
+    ]
+
+
+def wave_path(file):
+    if file is not None:
+        return Path(file)
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set and no --file was given")
+    return Path(folder) / WAVE_FILE
+
+
+def parse_arguments(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m melquad.post")
+    modes = parser.add_subparsers(dest="mode", required=True)
+
+    osc = modes.add_parser("osc", help="one range from the enable edge")
+    osc.add_argument("--nominal-mhz", type=float, required=True)
+    osc.add_argument("--enable-us",   type=float, required=True)
+    osc.add_argument("--file",        type=Path)
+
+    switch = modes.add_parser("range", help="4 MHz range, then 1 MHz after the switch")
+    switch.add_argument("--switch-us", type=float, required=True)
+    switch.add_argument("--enable-us", type=float, required=True)
+    switch.add_argument("--file",      type=Path)
+
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    arguments = parse_arguments(argv)
+    try:
+        time, signals = read_wave(wave_path(arguments.file), OUTPUTS)
+        if arguments.mode == "osc":
+            figures = oscillator_figures(time, signals, arguments.nominal_mhz,
+                                         arguments.enable_us)
+        else:
+            figures = range_figures(time, signals, arguments.switch_us,
+                                    arguments.enable_us)
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise MeasurementError(f"{name} is not a finite number")
+    except MeasurementError as error:
+        print(f"melquad.post: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
