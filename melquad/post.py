@@ -157,12 +157,19 @@ def wave_path(file):
     return Path(folder) / WAVE_FILE
 
 
+def positive(text):
+    value = float(text)
+    if not 0 < value < math.inf:
+        raise argparse.ArgumentTypeError(f"{text} is not a positive number")
+    return value
+
+
 def parse_arguments(argv):
     parser = argparse.ArgumentParser(prog="python3 -m melquad.post")
     modes = parser.add_subparsers(dest="mode", required=True)
 
     osc = modes.add_parser("osc", help="one range from the enable edge")
-    osc.add_argument("--nominal-mhz", type=float, required=True)
+    osc.add_argument("--nominal-mhz", type=positive, required=True)
     osc.add_argument("--enable-us",   type=float, required=True)
     osc.add_argument("--file",        type=Path)
 

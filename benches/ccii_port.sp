@@ -1,0 +1,279 @@
+* ccii_port  conveyor port figures from the core, Y and Z at 0.4 V to 0.8 V
+* =============================================================================
+* ccii_port        Conveyor Rx, pole, Z gain and Zout
+* =============================================================================
+
+.include spice/melquad_core.spice
+
+* -----------------------------------------------------------------------------
+* Supplies and pins
+* -----------------------------------------------------------------------------
+
+Vdd     vdd      0         {vdd}
+Vss     vss      0         0
+Vmeter  vdd      vdd_core  0
+
+Ven     en_src   0         {vdd}
+Ren     en       en_src    1k
+Vrange  rh_src   0         {vdd}
+Rrange  range_hi rh_src    1k
+
+* iref is sunk by the bench through 1 MOhm
+Iref    iref_src 0         10u
+Rref    iref     iref_src  1meg
+Cref    iref_src 0         1p
+
+* vcm stands for the rail cell
+Vcm     vcm_src  0         0.6
+Rcm     vcm      vcm_src   1
+
+* -----------------------------------------------------------------------------
+* Bias and core
+* -----------------------------------------------------------------------------
+
+xbias en iref pb nb ready ready_n vdd vss bias
+
+xcore y1 zp1 zn1 y2 zp2 zn2 node_i node_q vcm range_hi pb nb vdd_core vss melquad_core
+
+* Y inputs, each from its own source so that one stage carries the stimulus
+Vy1     y1_src   0         dc 0.6 ac 0
+Ry1     y1       y1_src    1k
+Vy2     y2_src   0         dc 0.6 ac 0
+Ry2     y2       y2_src    1k
+
+* Z outputs held at the test voltage, the sources read the Z currents
+Vzp1    zp1      0         dc 0.6 ac 0
+Vzn1    zn1      0         dc 0.6 ac 0
+Vzp2    zp2      0         dc 0.6 ac 0
+Vzn2    zn2      0         dc 0.6 ac 0
+
+* integrating capacitors sit on their own nodes, held near the rail
+Rnode_i node_i   vcm_src   1meg
+Rnode_q node_q   vcm_src   1meg
+
+* -----------------------------------------------------------------------------
+* Drawn resistors alone, same geometry as the banks
+* -----------------------------------------------------------------------------
+
+Vdraw   draw_src 0         dc 0.6 ac 1
+Vhi     hi_end   0         0.6
+XRhi    draw_src hi_end    vss sky130_fd_pr__res_high_po_2p85 L=84.4 mult=1
+Vlo     lo_end   0         0.6
+XRlo    draw_src lo_end    vss sky130_fd_pr__res_high_po_2p85 L=347.2 mult=1
+
+.control
+set num_threads=1
+save y1 y2 vcm vdd i(vmeter) i(vcm) i(vzp1) i(vzn1) i(vzp2) i(vzn2) i(vhi) i(vlo)
+save xcore.xconv1.tail xcore.xconv1.pds xcore.xconv1.zpp xcore.xconv1.zbp
+save xcore.xconv2.tail xcore.xconv2.pds xcore.xconv2.zpp xcore.xconv2.zbp
+
+op
+let supply_now = v(vdd)
+
+* -----------------------------------------------------------------------------
+* Worst-case accumulators
+* -----------------------------------------------------------------------------
+
+setplot const
+let failed       = 0
+let supply       = op1.supply_now
+let r_drawn      = 0
+let rx_1m_ohm    = 0
+let rx_4m_ohm    = 0
+let pole_zp_mhz  = 1e9
+let pole_zn_mhz  = 1e9
+let zout_zp_mohm = 1e9
+let zout_zn_mohm = 1e9
+let gain_zp      = 1
+let gain_zn      = 1
+let izp_dc_ua    = 0
+let izn_dc_ua    = 0
+let tail_vsd_v   = 1e9
+let supply_ua    = 0
+
+* -----------------------------------------------------------------------------
+* Sweep range, stage, Y and Z
+* -----------------------------------------------------------------------------
+
+foreach range 1 0
+  if $range = 1
+    alter vrange dc = const.supply
+  else
+    alter vrange dc = 0
+  end
+
+  foreach stage 1 2
+    foreach vy 0.4 0.6 0.8
+      foreach vz 0.4 0.6 0.8
+        alter vy1 dc = $vy
+        alter vy2 dc = $vy
+        alter vzp1 dc = $vz
+        alter vzn1 dc = $vz
+        alter vzp2 dc = $vz
+        alter vzn2 dc = $vz
+
+        * drawn resistance of the selected range at the same bias, since
+        * res_high_po moves by about 1% over 0.2 V to its body
+        alter vdraw dc = $vy
+        ac lin 1 1k 1k
+        if $range = 1
+          let const.r_drawn = abs(real(1 / i(vhi)))
+        else
+          let const.r_drawn = abs(real(1 / i(vlo)))
+        end
+
+        * operating point
+        op
+        if $stage = 1
+          let izp = i(vzp1)
+          let izn = i(vzn1)
+          let vsd_tail = v(vdd) - v(xcore.xconv1.tail)
+          let vsd_x    = v(vdd) - v(xcore.xconv1.pds)
+          let vsd_zp   = v(vdd) - v(xcore.xconv1.zpp)
+          let vsd_zn   = v(vdd) - v(xcore.xconv1.zbp)
+        else
+          let izp = i(vzp2)
+          let izn = i(vzn2)
+          let vsd_tail = v(vdd) - v(xcore.xconv2.tail)
+          let vsd_x    = v(vdd) - v(xcore.xconv2.pds)
+          let vsd_zp   = v(vdd) - v(xcore.xconv2.zpp)
+          let vsd_zn   = v(vdd) - v(xcore.xconv2.zbp)
+        end
+        if $vy = 0.8
+          if vsd_tail < const.tail_vsd_v
+            let const.tail_vsd_v = vsd_tail
+          end
+          if vsd_x < const.tail_vsd_v
+            let const.tail_vsd_v = vsd_x
+          end
+        end
+        if $vz = 0.8
+          if vsd_zp < const.tail_vsd_v
+            let const.tail_vsd_v = vsd_zp
+          end
+          if vsd_zn < const.tail_vsd_v
+            let const.tail_vsd_v = vsd_zn
+          end
+        end
+        if $vy = 0.6
+          if $vz = 0.6
+            if abs(izp) > abs(const.izp_dc_ua / 1e6)
+              let const.izp_dc_ua = 1e6 * izp
+            end
+            if abs(izn) > abs(const.izn_dc_ua / 1e6)
+              let const.izn_dc_ua = 1e6 * izn
+            end
+            if $range = 1
+              let const.supply_ua = 1e6 * i(vmeter) / 2
+            end
+          end
+        end
+
+        * Y stimulus at low frequency, Rx and Z gains
+        alter @vy{$stage}[acmag] = 1
+        ac lin 1 1k 1k
+        let ix = i(vcm)
+        if $stage = 1
+          let vin = v(y1)
+          let gzp = real(i(vzp1) / ix)
+          let gzn = real(-i(vzn1) / ix)
+        else
+          let vin = v(y2)
+          let gzp = real(i(vzp2) / ix)
+          let gzn = real(-i(vzn2) / ix)
+        end
+        let rx = real((vin - v(vcm)) / ix) - const.r_drawn
+        echo "range $range stage $stage y $vy z $vz rx" $&rx "gzp" $&gzp "gzn" $&gzn
+        if $range = 1
+          if abs(rx) > abs(const.rx_4m_ohm)
+            let const.rx_4m_ohm = rx
+          end
+        else
+          if abs(rx) > abs(const.rx_1m_ohm)
+            let const.rx_1m_ohm = rx
+          end
+        end
+        if abs(gzp - 1) > abs(const.gain_zp - 1)
+          let const.gain_zp = gzp
+        end
+        if abs(gzn - 1) > abs(const.gain_zn - 1)
+          let const.gain_zn = gzn
+        end
+
+        * Y stimulus at 4 MHz, excess phase of each Z path. A net lead counts
+        * as a pole at the same frequency, since it costs the same phase.
+        if $range = 1
+          ac lin 1 4meg 4meg
+          if $stage = 1
+            let hzp = i(vzp1) / v(y1)
+            let hzn = -i(vzn1) / v(y1)
+          else
+            let hzp = i(vzp2) / v(y2)
+            let hzn = -i(vzn2) / v(y2)
+          end
+          let lag_zp = -cph(hzp)
+          let lag_zn = -cph(hzn)
+          let fp_zp = 4 / tan(abs(lag_zp) + 1e-9)
+          let fp_zn = 4 / tan(abs(lag_zn) + 1e-9)
+          let lag_zp_deg = 180 / pi * lag_zp
+          let lag_zn_deg = 180 / pi * lag_zn
+          echo "range $range stage $stage y $vy z $vz lag_zp" $&lag_zp_deg "lag_zn" $&lag_zn_deg
+          if fp_zp < const.pole_zp_mhz
+            let const.pole_zp_mhz = fp_zp
+          end
+          if fp_zn < const.pole_zn_mhz
+            let const.pole_zn_mhz = fp_zn
+          end
+        end
+        alter @vy{$stage}[acmag] = 0
+
+        * Z stimulus, output resistance
+        alter @vzp{$stage}[acmag] = 1
+        alter @vzn{$stage}[acmag] = 1
+        ac lin 1 1k 1k
+        if $stage = 1
+          let zp_mohm = real(-1 / i(vzp1)) / 1e6
+          let zn_mohm = real(-1 / i(vzn1)) / 1e6
+        else
+          let zp_mohm = real(-1 / i(vzp2)) / 1e6
+          let zn_mohm = real(-1 / i(vzn2)) / 1e6
+        end
+        echo "range $range stage $stage y $vy z $vz zp_mohm" $&zp_mohm "zn_mohm" $&zn_mohm
+        if abs(zp_mohm) < const.zout_zp_mohm
+          let const.zout_zp_mohm = abs(zp_mohm)
+        end
+        if abs(zn_mohm) < const.zout_zn_mohm
+          let const.zout_zn_mohm = abs(zn_mohm)
+        end
+        alter @vzp{$stage}[acmag] = 0
+        alter @vzn{$stage}[acmag] = 0
+
+      end
+    end
+  end
+end
+
+* -----------------------------------------------------------------------------
+* Figures
+* -----------------------------------------------------------------------------
+
+setplot const
+let pole_mhz = pole_zp_mhz
+if pole_zn_mhz < pole_mhz
+  let pole_mhz = pole_zn_mhz
+end
+let zout_mohm = zout_zp_mohm
+if zout_zn_mohm < zout_mohm
+  let zout_mohm = zout_zn_mohm
+end
+
+if failed = 0
+  print rx_1m_ohm rx_4m_ohm
+  print pole_mhz pole_zp_mhz pole_zn_mhz
+  print gain_zp gain_zn izp_dc_ua izn_dc_ua
+  print zout_mohm zout_zp_mohm zout_zn_mohm
+  print tail_vsd_v supply_ua
+end
+.endc
+
+.end

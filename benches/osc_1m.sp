@@ -1,0 +1,43 @@
+Melquad oscillator, 1 MHz range, from the enable edge
+* =============================================================================
+* osc_1m.sp        Start-up and steady tone, 1 MHz range
+* =============================================================================
+
+.include spice/melquad_core.spice
+.include spice/melquad.spice
+
+* supply and pins, as the chip sees them
+Vdd     vdd      0   {vdd}
+Ven     en_src   0   PWL(0 0 1u 0 1.002u {vdd})
+Ren     en_src   en  1k
+Vrange  rh_src   0   0
+Rrange  rh_src   range_hi 1k
+Iref    iref_src 0   10u
+Rref    iref     iref_src 1meg
+Cref    iref     0   1p
+Vref    vref_src 0   0.6
+Rvref   vref_src vref 10k
+
+xdut en range_hi iref vref out_i out_q vdd 0 melquad
+
+* output loads
+Cli out_i 0 2p
+Cci out_i aci 1n
+Rli aci 0 5k
+Clq out_q 0 2p
+Ccq out_q acq 1n
+Rlq acq 0 5k
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save out_i out_q vdd vdd#branch
+tran 10n 90u 0 10n
+meas tran supply_a avg i(vdd) from=80u to=90u
+let power_mw = -1000 * supply_a * v(vdd)[0]
+print power_mw
+wrdata wave.txt v(out_i) v(out_q)
+.endc
+
+.end

@@ -1,0 +1,55 @@
+* agc_ota        amplitude loop OTA, filter, preset and start gear
+.ports in:sense in:target out:ctrl in:hold in:range_hi in:pi inout:vdd inout:vss
+XRLS vdd sense vss res_high_po_0p35 L=148 ; 140 kOhm, drops the inputs to 0.85 V so the pair tail has headroom
+XRLT vdd target vss res_high_po_0p35 L=148 ; matched to RLS
+XCLS sense vss cap_mim_m3_1 W=10 L=10 ; 0.2 pF with the load, filters what is left of the 2f ripple
+XCLT target vss cap_mim_m3_1 W=10 L=10 ; matched to CLS
+XMSET target pi vdd vdd pfet_01v8 W=1.2 L=1 nf=1 ; 0.6 uA, sets about 160 mV peak on both outputs
+XMT tail pi vdd vdd pfet_01v8 W=0.42 L=1 nf=1 ; 0.2 uA, the 10 us setting
+XMTG gtail pi vdd vdd pfet_01v8 W=1.68 L=1 nf=1 ; 0.8 uA more while the gear runs
+XMTS tail gear_n gtail vdd pfet_01v8 W=0.42 L=0.15 nf=1 ; gear switch
+XM1 da sense tail tail pfet_01v8_lvt W=1 L=4 nf=1 ; input pair
+XM2 filt target tail tail pfet_01v8_lvt W=1 L=4 nf=1 ; matched to M1
+XM3 da da vss vss nfet_01v8 W=0.5 L=8 nf=1 ; mirror diode
+XM4 filt da vss vss nfet_01v8 W=0.5 L=8 nf=1 ; mirror output
+XRZ filt cf vss res_high_po_0p35 L=846 ; 800 kOhm, zero at 1e5 rad/s with CF
+XCF cf vss cap_mim_m3_1 W=76 L=76 ; 12 pF loop integrator
+XMV ctrl filt deg vss nfet_01v8 W=2 L=1 nf=1 ; filter voltage to loss current
+XRD deg vss vss res_high_po_0p35 L=106 ; 100 kOhm degeneration, about 8 uA per V
+XMCD ctrl ctrl vdd vdd pfet_01v8 W=2 L=1 nf=1 ; ctrl diode, 1:1 with each loss_gm tail
+XMPA pa pi vdd vdd pfet_01v8 W=24 L=1 nf=2 ; 12 uA preset, 4 MHz range, strong enough to set CF in 0.3 us
+XMPB pb1 pi vdd vdd pfet_01v8 W=24 L=1 nf=2 ; 12 uA more in the 1 MHz range
+XMPS pa range_hi pb1 vdd pfet_01v8 W=2 L=0.15 nf=1 ; on in the 1 MHz range
+XMPE pre restart_n pa vdd pfet_01v8 W=4 L=0.15 nf=1 ; preset current flows only during a restart
+XMVP pre pre pdeg vss nfet_01v8 W=16 L=1 nf=8 ; eight copies of MV, so the preset tracks it at 1/8 of the current
+XRDP pdeg vss vss res_high_po_2p85 L=107.5 ; RD / 8
+XMRN cf restart pre vss nfet_01v8 W=2 L=0.15 nf=1 ; preset switch
+XMRP cf restart_n pre vdd pfet_01v8 W=2 L=0.15 nf=1 ; preset switch
+XMHI rhn range_hi vdd vdd pfet_01v8 W=1 L=0.15 nf=1 ; range_hi inverter
+XMHN rhn range_hi vss vss nfet_01v8 W=0.5 L=0.15 nf=1 ; range_hi inverter
+XRDL range_hi rdl vss res_high_po_0p35 L=317 ; 300 kOhm, edge delay
+XCDL rdl vss cap_mim_m3_1 W=27 L=27 ; 1.5 pF, about 0.3 us preset pulse
+XMDP1 dn rdl vdd vdd pfet_01v8 W=0.5 L=1 nf=1 ; delayed inverter, long to limit crowbar current
+XMDN1 dn rdl vss vss nfet_01v8 W=0.5 L=1 nf=1 ; delayed inverter
+XMDP2 dd dn vdd vdd pfet_01v8 W=1 L=0.15 nf=1 ; delayed buffer
+XMDN2 dd dn vss vss nfet_01v8 W=0.5 L=0.15 nf=1 ; delayed buffer
+XMXN1 edge range_hi dn vss nfet_01v8 W=1 L=0.15 nf=1 ; xor, passes dn while range_hi is high
+XMXP1 edge rhn dn vdd pfet_01v8 W=1 L=0.15 nf=1 ; xor
+XMXN2 edge rhn dd vss nfet_01v8 W=1 L=0.15 nf=1 ; xor, passes dd while range_hi is low
+XMXP2 edge range_hi dd vdd pfet_01v8 W=1 L=0.15 nf=1 ; xor
+XMOP1 on1 hold vdd vdd pfet_01v8 W=2 L=0.15 nf=1 ; restart_n = nor(hold, edge)
+XMOP2 restart_n edge on1 vdd pfet_01v8 W=2 L=0.15 nf=1 ; nor
+XMON1 restart_n hold vss vss nfet_01v8 W=0.5 L=0.15 nf=1 ; nor
+XMON2 restart_n edge vss vss nfet_01v8 W=0.5 L=0.15 nf=1 ; nor
+XMRI1 restart restart_n vdd vdd pfet_01v8 W=1 L=0.15 nf=1 ; restart inverter
+XMRI2 restart restart_n vss vss nfet_01v8 W=0.5 L=0.15 nf=1 ; restart inverter
+XMGC gt pi vdd vdd pfet_01v8 W=0.5 L=2 nf=1 ; about 0.12 uA into the gear timer
+XCGT gt vss cap_mim_m3_1 W=17 L=17 ; 0.6 pF, about 5 us of gear
+XMGR gt restart vss vss nfet_01v8 W=1 L=0.15 nf=1 ; timer reset at each restart
+XMGP1 gear gt vdd vdd pfet_01v8 W=0.5 L=1 nf=1 ; timer inverter, long to limit crowbar current
+XMGN1 gear gt vss vss nfet_01v8 W=0.5 L=1 nf=1 ; timer inverter
+XMGP2 gear_n gear vdd vdd pfet_01v8 W=1 L=0.15 nf=1 ; gear_n driver
+XMGN2 gear_n gear vss vss nfet_01v8 W=0.5 L=0.15 nf=1 ; gear_n driver
+Cw_ctrl ctrl vss wire C=40f ; wire load estimate, runs to both loss_gm cells
+Cw_sense sense vss wire C=20f ; wire load estimate
+Cw_target target vss wire C=20f ; wire load estimate

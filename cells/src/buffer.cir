@@ -1,0 +1,6 @@
+* buffer        pfet source-follower output buffer
+.ports in:in out:out in:pi inout:vdd inout:vss
+XMS out pi vdd vdd pfet_01v8 W=480 L=1 nf=48 ; 200 uA at vdsat 0.1 V, leaves 0.14 V margin at slow_cold with out at 1.47 V
+XMF vss in out out pfet_01v8_lvt W=80 L=0.35 nf=8 ; own well, body to source, Vsg 0.65 V at slow_cold, input near 20 fF
+Cw_out out vss wire C=30f ; wire load estimate
+Cw_in in vss wire C=10f ; wire load estimate

@@ -1,0 +1,16 @@
+* loss_gm        signed loss transconductance, hold and kick for one node
+.ports inout:node in:vcm in:ctrl in:hold in:hold_n in:kick in:pi inout:vdd inout:vss
+XMGT gtail pi vdd vdd pfet_01v8 W=8 L=1 nf=2 ; 4 uA fixed, about -10 uS so the loop reaches the -4 uS that X capacitance needs
+XMG1 ga node gtail gtail pfet_01v8_lvt W=1 L=4 nf=1 ; long, so 160 mV stays in the square-law range
+XMG2 node vcm gtail gtail pfet_01v8_lvt W=1 L=4 nf=1 ; sources into the node as it rises
+XMG3 ga ga vss vss nfet_01v8 W=1 L=4 nf=1 ; mirror diode
+XMG4 node ga vss vss nfet_01v8 W=1 L=4 nf=1 ; sinks less as the node rises
+XMLT ltail ctrl vdd vdd pfet_01v8 W=2 L=1 nf=1 ; loop-set tail, 1:1 with the ctrl diode
+XML1 node node ltail ltail pfet_01v8_lvt W=1 L=4 nf=1 ; sources less as the node rises
+XML2 la vcm ltail ltail pfet_01v8_lvt W=1 L=4 nf=1 ; matched to ML1
+XML3 la la vss vss nfet_01v8 W=1 L=4 nf=1 ; mirror diode
+XML4 node la vss vss nfet_01v8 W=1 L=4 nf=1 ; sinks more as the node rises
+XMHN node hold vcm vss nfet_01v8 W=1 L=0.15 nf=1 ; hold switch, on while the bias settles
+XMHP node hold_n vcm vdd pfet_01v8 W=1 L=0.15 nf=1 ; completes the gate
+XCK kick node cap_mim_m3_1 W=12 L=12 ; 0.3 pF kick, about 120 mV on 4 pF
+Cw_node node vss wire C=15f ; wire load estimate

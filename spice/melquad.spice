@@ -1,0 +1,29 @@
+* melquad.spice        Melquad quadrature sine source, top level
+* =============================================================================
+* Hand-written. Conveyor 1 integrates on node_i from Z+, conveyor 2 on node_q
+* from Z-, which gives the loop its one inversion. The spare Z outputs return
+* to the rail so that both conveyors carry the same load.
+
+.subckt melquad en range_hi iref vref out_i out_q vdd vss
+
+* bias, rail
+xbias en iref pb nb ready ready_n vdd vss bias
+xrail vref vcm iref servo servo fvf fvf vdd vss cm_rail
+
+* integrator loop
+xcore node_q node_i vcm node_i vcm node_q node_i node_q vcm range_hi pb nb vdd vss melquad_core
+
+* equal loss on both nodes, kicks of opposite sign
+xloss_i node_i vcm ctrl ready_n ready ready   iref vdd vss loss_gm
+xloss_q node_q vcm ctrl ready_n ready ready_n iref vdd vss loss_gm
+
+* amplitude loop
+xrect_i out_i sense target iref vdd vss rectifier
+xrect_q out_q sense target iref vdd vss rectifier
+xagc sense target ctrl ready_n range_hi iref vdd vss agc_ota
+
+* outputs
+xbuf_i node_i out_i iref vdd vss buffer
+xbuf_q node_q out_q iref vdd vss buffer
+
+.ends melquad
