@@ -1,4 +1,4 @@
-* bias_start  beta-multiplier start-up on the slowest supply ramp
+Melquad bias start-up on the slowest supply ramp
 * =============================================================================
 * bias_start        Bias start-up on a 10 us supply ramp
 * =============================================================================

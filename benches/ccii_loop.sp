@@ -1,4 +1,4 @@
-* ccii_loop  X follower loop gain of the conveyor on its bank
+Melquad conveyor X follower loop gain on its bank
 * =============================================================================
 * ccii_loop        Conveyor X follower loop stability
 * =============================================================================

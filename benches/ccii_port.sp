@@ -1,4 +1,4 @@
-* ccii_port  conveyor port figures from the core, Y and Z at 0.4 V to 0.8 V
+Melquad conveyor port figures, Y and Z at 0.4 V to 0.8 V
 * =============================================================================
 * ccii_port        Conveyor Rx, pole, Z gain and Zout
 * =============================================================================

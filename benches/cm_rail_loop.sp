@@ -1,4 +1,4 @@
-* cm_rail_loop  servo and follower loop gain, rail impedance and load
+Melquad rail servo and follower loops, impedance and load
 * =============================================================================
 * cm_rail_loop        Rail loop gain, impedance and load
 * =============================================================================

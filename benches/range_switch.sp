@@ -35,8 +35,9 @@ set wr_vecnames
 save out_i out_q vdd vdd#branch
 tran 5n 90u 0 5n
 meas tran supply_a avg i(vdd) from=80u to=90u
-let power_mw = -1000 * supply_a * v(vdd)[0]
-print power_mw
+let supply_ma = -1000 * supply_a
+let power_mw  = supply_ma * v(vdd)[0]
+print supply_ma power_mw
 wrdata wave.txt v(out_i) v(out_q)
 .endc
 

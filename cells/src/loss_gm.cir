@@ -5,7 +5,7 @@ XMG1 ga node gtail gtail pfet_01v8_lvt W=1 L=4 nf=1 ; long, so 160 mV stays in t
 XMG2 node vcm gtail gtail pfet_01v8_lvt W=1 L=4 nf=1 ; sources into the node as it rises
 XMG3 ga ga vss vss nfet_01v8 W=1 L=4 nf=1 ; mirror diode
 XMG4 node ga vss vss nfet_01v8 W=1 L=4 nf=1 ; sinks less as the node rises
-XMLT ltail ctrl vdd vdd pfet_01v8 W=2 L=1 nf=1 ; loop-set tail, 1:1 with the ctrl diode
+XMLT ltail ctrl vdd vdd pfet_01v8 W=6 L=1 nf=1 ; 3:1 with the ctrl diode, so the loss reaches what the 4 MHz range needs
 XML1 node node ltail ltail pfet_01v8_lvt W=1 L=4 nf=1 ; sources less as the node rises
 XML2 la vcm ltail ltail pfet_01v8_lvt W=1 L=4 nf=1 ; matched to ML1
 XML3 la la vss vss nfet_01v8 W=1 L=4 nf=1 ; mirror diode
