@@ -9,7 +9,7 @@ BENCH    ?= osc_4m
 CORNER   ?= tt
 PYTHON   ?= python3
 
-.PHONY: all schematics netlists bench tests ci clean
+.PHONY: all schematics netlists bench tests signoff check ci clean
 
 all: netlists
 
@@ -40,6 +40,14 @@ bench: netlists
 
 tests:
 	$(PYTHON) -m pytest -q tests
+
+# Prints the open items first, so the verdict is the last line of the log.
+signoff: netlists
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+	signoff run $(CONFIG)
+
+check: netlists tests signoff
 
 ci:
 	bash .ci/run
