@@ -45,7 +45,7 @@ The ready and clk_i pins come with the sequencer and squarer, which are not buil
 
 ## 3 Results
 
-The table gives the worst figure over the three corners (tt, slow_cold, fast_hot) unless a corner is named. Every figure is from the schematic netlists with estimated wire loads, not from an extracted layout, and was made by `signoff run signoff/melquad.toml` on 2026-12-24 at the revision that adds this table. Mismatch rows use 20 fixed-seed samples at tt.
+The table gives the worst figure over the three corners (tt, slow_cold, fast_hot) unless a corner is named. Every figure is from the schematic netlists with estimated wire loads, not from an extracted layout, and is taken from the spec table of the clean-clone CI run (`.ci/run`, which calls `signoff run signoff/melquad.toml`) of 2026-12-24 at the revision that adds this table. Mismatch rows use 20 fixed-seed samples at tt.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
@@ -69,7 +69,7 @@ The table gives the worst figure over the three corners (tt, slow_cold, fast_hot
 | conveyor_pole | 115 MHz | 135 MHz tt, 61 MHz fast_hot | open |
 | conveyor_zout | 5 MOhm | 0.27 MOhm | open |
 | rx_switch_1m | 300 Ohm | 96 Ohm tt, -1303 Ohm fast_hot | open |
-| rx_switch_4m | 300 Ohm | 94 Ohm | met |
+| rx_switch_4m | 300 Ohm | 94 Ohm slow_cold, -264 Ohm fast_hot | met, but the negative reading at fast_hot is not understood yet |
 | conveyor_phase_margin | 45 deg | 66.4 deg | met |
 | cm_rail_phase_margin | 45 deg | 59.2 deg | met |
 | bias_startup | 2 us | 0.064 us | met |
@@ -79,13 +79,13 @@ The model, logic and layout rows wait for those parts. The open items, each with
 
 ## 4 Use
 
-The project needs the `signoff` sign-off command, xschem, ngspice and the sky130A PDK under `$PDK_ROOT`, with Python 3, NumPy and pytest. Where the Python packages are missing, `.ci/run` installs them in a venv. The test command is:
+The project needs the `signoff` sign-off command, xschem, ngspice and the sky130A PDK under `$PDK_ROOT`, with Python 3, NumPy and pytest. `.ci/run` installs NumPy and pytest in a venv under build/ and then calls the test command:
 
 ```
 make check
 ```
 
-It netlists the xschem cells into build/, runs the pytest tests of the measurement code, prints signoff/pending and runs `signoff run signoff/melquad.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. One bench at one corner runs with:
+It netlists the xschem cells into build/, runs the pytest tests of the measurement code, prints signoff/pending and runs `signoff run signoff/melquad.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. A whole CI run from a clean clone took 2 min 32 s of wall time and 18 CPU minutes on 8 cores (2026-12-24). One bench at one corner runs with:
 
 ```
 make bench BENCH=osc_4m CORNER=tt
