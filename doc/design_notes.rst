@@ -92,8 +92,9 @@ until the corners are closed.
      - A push-pull X stage does not fit in 1.71 V. The follower sinks only
        its bias current, which is ample for the 10 kOhm bank.
    * - lvt sense mirrors
-     - Plain pfets have no headroom at the slow corner. lvt devices match
-       less well, which shows in the mismatch rows.
+     - Plain pfets have no headroom at the slow corner. The imbalance
+       budget assumed no lvt devices in mirrors, and
+       mismatch_imbalance_4m is open at 5.39%.
    * - Z output resistance of 0.77 MOhm
      - Below the 5 MOhm of the specification (conveyor_zout, pending).
 
