@@ -13,6 +13,8 @@ from melquad.fit import (Envelope, MeasurementError, SineFit, coherent_fit,
                          envelope_ripple, golden_search, peak_ratio,
                          phase_difference, read_wave, settle_time, step_weights)
 
+from grids import solver_grid
+
 CASES = Path(__file__).resolve().parent / "cases"
 SPAN  = 10e-6
 
@@ -20,15 +22,6 @@ SPAN  = 10e-6
 # -----------------------------------------------------------------------------
 # Synthetic signals
 # -----------------------------------------------------------------------------
-
-def solver_grid(frequency, end, samples_per_cycle=32, seed=7):
-    """Irregular time steps between 0.4 and 1.6 of the nominal step."""
-    rng = np.random.default_rng(seed)
-    count = int(end * frequency * samples_per_cycle * 1.2) + 10
-    steps = rng.uniform(0.4, 1.6, count) / (frequency * samples_per_cycle)
-    time = np.concatenate(([0.0], np.cumsum(steps)))
-    return np.append(time[time < end - 1e-12], end)
-
 
 def sine(time, frequency, amplitude, phase_deg=0.0, dc=0.0, harmonics=None):
     """harmonics maps order to (fraction of the fundamental, phase in degrees)."""

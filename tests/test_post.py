@@ -15,6 +15,8 @@ from melquad import post
 from melquad.fit import MeasurementError
 from melquad.post import analyse, main, range_figures
 
+from grids import solver_grid
+
 ROOT   = Path(__file__).resolve().parent.parent
 CASES  = ROOT / "tests" / "cases"
 ENABLE = 1e-6
@@ -31,14 +33,6 @@ RANGE_NAMES = ["ratio", "freq_hi_mhz", "freq_lo_mhz", "settle_after_switch_us"]
 # Synthetic oscillator records
 # -----------------------------------------------------------------------------
 
-def solver_grid(frequency, end, samples_per_cycle=32, seed=11):
-    rng = np.random.default_rng(seed)
-    count = int(end * frequency * samples_per_cycle * 1.2) + 10
-    steps = rng.uniform(0.4, 1.6, count) / (frequency * samples_per_cycle)
-    time = np.concatenate(([0.0], np.cumsum(steps)))
-    return np.append(time[time < end - 1e-12], end)
-
-
 def rise(time, start=KICK, tau=1.5e-6):
     return np.where(time < start, 0.0, 1.0 - np.exp(-np.clip(time - start, 0, None) / tau))
 
@@ -52,7 +46,7 @@ def output(time, frequency, amplitude=0.150, shift_deg=0.0, envelope=None, dc=1.
 
 
 def quadrature_pair(frequency=1e6, end=30e-6):
-    time = solver_grid(frequency, end)
+    time = solver_grid(frequency, end, seed=11)
     return time, {"out_i": output(time, frequency, seed=1),
                   "out_q": output(time, frequency, shift_deg=-90.0, seed=2)}
 
@@ -464,7 +458,7 @@ def test_window_outside_record(enable_us, message):
 
 def range_record(first, second, switch=40e-6, end=90e-6, seed=3):
     rng = np.random.default_rng(seed)
-    time = solver_grid(max(first, second), end, samples_per_cycle=24)
+    time = solver_grid(max(first, second), end, samples_per_cycle=24, seed=11)
     theta = 2 * np.pi * (first * (np.minimum(time, switch) - ENABLE)
                          + second * np.clip(time - switch, 0, None))
     dip = np.where(time < switch, 1.0,

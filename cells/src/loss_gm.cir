@@ -1,6 +1,6 @@
 * loss_gm        signed loss transconductance, hold and kick for one node
 .ports inout:node in:vcm in:ctrl in:hold in:hold_n in:kick in:pi inout:vdd inout:vss
-XMGT gtail pi vdd vdd pfet_01v8 W=8 L=1 nf=2 ; 4 uA fixed, about -10 uS so the loop reaches the -4 uS that X capacitance needs
+XMGT gtail pi vdd vdd pfet_01v8 W=8 L=1 nf=2 ; 4 uA fixed, -7.4 uS net with the loop's tail off, so the span covers the lead of X capacitance
 XMG1 ga node gtail gtail pfet_01v8_lvt W=1 L=4 nf=1 ; long, so 160 mV stays in the square-law range
 XMG2 node vcm gtail gtail pfet_01v8_lvt W=1 L=4 nf=1 ; sources into the node as it rises
 XMG3 ga ga vss vss nfet_01v8 W=1 L=4 nf=1 ; mirror diode
