@@ -39,12 +39,14 @@ Rcm     vcm      vcm_src   1
 * -----------------------------------------------------------------------------
 
 xbias_a en_a iref_a pb_a nb_a ready_a ready_n_a vdd vss bias
-xcore_a vcm vcm vcm vcm vcm vcm node_ia node_qa vcm range_hi pb_a nb_a vdd vss melquad_core
+xcore_a vcm x1a x1a vcm vcm vcm x2a x2a vcm vcm node_ia node_qa vcm range_hi pb_a nb_a vdd vss
++ melquad_core
 Rnode_ia node_ia vcm_src   1meg
 Rnode_qa node_qa vcm_src   1meg
 
 xbias_b en_b iref_b pb_b nb_b ready_b ready_n_b vdd vss bias
-xcore_b vcm vcm vcm vcm vcm vcm node_ib node_qb vcm range_hi pb_b nb_b vdd vss melquad_core
+xcore_b vcm x1b x1b vcm vcm vcm x2b x2b vcm vcm node_ib node_qb vcm range_hi pb_b nb_b vdd vss
++ melquad_core
 Rnode_ib node_ib vcm_src   1meg
 Rnode_qb node_qb vcm_src   1meg
 

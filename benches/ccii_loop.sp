@@ -3,6 +3,8 @@ Melquad conveyor X follower loop gain on its bank
 * ccii_loop        Conveyor X follower loop stability
 * =============================================================================
 
+.include spice/melquad_core.spice
+
 * -----------------------------------------------------------------------------
 * Supplies and pins
 * -----------------------------------------------------------------------------
@@ -30,16 +32,20 @@ Rcm     vcm      vcm_src   1
 
 xbias en iref pb nb ready ready_n vdd vss bias
 
-* The core ties xfb to x inside the conveyor's instance, so the stage is
-* built here from the same two cells to reach the feedback gate.
-xconv y xfb x zp zn pb nb vdd vss ccii
-xbank x node vcm range_hi vdd vss rcbank
+* Stage 1 is opened at its feedback gate; stage 2 runs closed as in the
+* oscillator, so both carry their own bank.
+xcore y xfb x zp zn y2 x2 x2 zp2 zn2 node node_q vcm range_hi pb nb vdd vss
++ melquad_core
 
 Vy      y_src    0         dc 0.6
 Ry      y        y_src     1k
 Vzp     zp       0         dc 0.6
 Vzn     zn       0         dc 0.6
 Rnode   node     vcm_src   1meg
+Vy2     y2       0         dc 0.6
+Vzp2    zp2      0         dc 0.6
+Vzn2    zn2      0         dc 0.6
+Rnodeq  node_q   vcm_src   1meg
 
 * Loop opened at the feedback gate (Middlebrook), closed at DC
 Vprobe  xfb      x         dc 0 ac 0

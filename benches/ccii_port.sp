@@ -33,7 +33,8 @@ Rcm     vcm      vcm_src   1
 
 xbias en iref pb nb ready ready_n vdd vss bias
 
-xcore y1 zp1 zn1 y2 zp2 zn2 node_i node_q vcm range_hi pb nb vdd_core vss melquad_core
+xcore y1 x1 x1 zp1 zn1 y2 x2 x2 zp2 zn2 node_i node_q vcm range_hi pb nb vdd_core vss
++ melquad_core
 
 * Y inputs, each from its own source so that one stage carries the stimulus
 Vy1     y1_src   0         dc 0.6 ac 0

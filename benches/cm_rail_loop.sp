@@ -44,7 +44,8 @@ Ilocal  0          fvf_shunt  dc 0 ac 0
 
 * conveyor stage 1 integrates on node_i from Z+, stage 2 on node_q from Z-,
 * and the spare Z outputs return to the rail
-xcore node_q node_i vcm node_i vcm node_q node_i node_q vcm range_hi pb nb vdd vss melquad_core
+xcore node_q x1 x1 node_i vcm node_i x2 x2 vcm node_q node_i node_q vcm range_hi pb nb vdd vss
++ melquad_core
 
 * The integrating nodes sit at the rail's DC level through an inductor and are
 * AC grounded, so the banks load vcm with R + Rx to a quiet X port.

@@ -11,7 +11,8 @@ xbias en iref pb nb ready ready_n vdd vss bias
 xrail vref vcm iref servo servo fvf fvf vdd vss cm_rail
 
 * integrator loop
-xcore node_q node_i vcm node_i vcm node_q node_i node_q vcm range_hi pb nb vdd vss melquad_core
+xcore node_q x1 x1 node_i vcm node_i x2 x2 vcm node_q node_i node_q vcm range_hi pb nb vdd vss
++ melquad_core
 
 * equal loss on both nodes, kicks of opposite sign
 xloss_i node_i vcm ctrl ready_n ready ready   iref vdd vss loss_gm
