@@ -8,8 +8,11 @@ CONFIG   := signoff/melquad.toml
 BENCH    ?= osc_4m
 CORNER   ?= tt
 PYTHON   ?= python3
+JOBS     ?= $(shell nproc)
+CROSSING := ff_lowsupply,ss_cold_low_rc,ff_high_rc,ss_hot
+BENCHES  := osc_1m osc_4m range_switch ccii_port ccii_loop cm_rail_loop bias_start
 
-.PHONY: all schematics netlists bench tests signoff check ci clean
+.PHONY: all schematics netlists bench tests signoff check ci crossings mismatch200 clean
 
 all: netlists
 
@@ -51,6 +54,20 @@ check: netlists tests signoff
 
 ci:
 	bash .ci/run
+
+# -----------------------------------------------------------------------------
+# Longer runs, outside CI
+# -----------------------------------------------------------------------------
+
+crossings: netlists
+	signoff sim runs/crossings.toml $(BENCHES) --corner $(CROSSING) \
+	    --samples 0 -j $(JOBS) --out build/signoff/crossings \
+	    > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
+
+mismatch200: netlists
+	signoff sim $(CONFIG) osc_4m osc_1m --corner tt --samples 200 \
+	    -j $(JOBS) --out build/signoff/mismatch200 \
+	    > build/mismatch200.log 2>&1; status=$$?; cat build/mismatch200.log; exit $$status
 
 clean:
 	rm -rf build
