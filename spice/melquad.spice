@@ -19,9 +19,9 @@ xloss_i node_i vcm ctrl ready_n ready ready   iref vdd vss loss_gm
 xloss_q node_q vcm ctrl ready_n ready ready_n iref vdd vss loss_gm
 
 * amplitude loop
-xrect_i out_i sense target iref vdd vss rectifier
-xrect_q out_q sense target iref vdd vss rectifier
-xagc sense target ctrl ready_n range_hi iref vdd vss agc_ota
+xrect_i out_i sense target step_p step_n iref vdd vss rectifier
+xrect_q out_q sense target step_p step_n iref vdd vss rectifier
+xagc sense target ctrl ready_n range_hi iref vcm step_p step_n vdd vss agc_ota
 
 * outputs
 xbuf_i node_i out_i iref vdd vss buffer

@@ -1,18 +1,35 @@
 * agc_ota        amplitude loop OTA, filter, preset and start gear
-.ports in:sense in:target out:ctrl in:hold in:range_hi in:pi inout:vdd inout:vss
-XRLS vdd sense vss res_high_po_0p35 L=148 ; 140 kOhm, drops the inputs to 0.85 V so the pair tail has headroom
-XRLT vdd target vss res_high_po_0p35 L=148 ; matched to RLS
+.ports in:sense in:target out:ctrl in:hold in:range_hi in:pi in:vcm out:sp out:sn inout:vdd inout:vss
+XRLS vdd sense vss res_high_po_1p41 L=330 ; 75 kOhm, drops the inputs near 0.9 V so the pair tail has headroom
+XRLT vdd target vss res_high_po_1p41 L=330 ; matched to RLS, wide for matching
 XCLS sense vss cap_mim_m3_1 W=10 L=10 ; 0.2 pF with the load, filters what is left of the 2f ripple
 XCLT target vss cap_mim_m3_1 W=10 L=10 ; matched to CLS
-XMSET target pi vdd vdd pfet_01v8 W=1.2 L=1 nf=1 ; 0.6 uA, sets about 160 mV peak on both outputs
+XRT1 vcm st1 vss res_high_po_0p69 L=115 ; step divider unit, about 55 kOhm
+XRT2 st1 stap vss res_high_po_0p69 L=115 ; divider unit
+XRB1 stap sb1 vss res_high_po_0p69 L=115 ; divider unit
+XRB2 sb1 sb2 vss res_high_po_0p69 L=115 ; divider unit
+XRB3 sb2 sb3 vss res_high_po_0p69 L=115 ; divider unit
+XRB4 sb3 sb4 vss res_high_po_0p69 L=115 ; divider unit
+XRB5 sb4 sb5 vss res_high_po_0p69 L=115 ; divider unit
+XRB6 sb5 sb6 vss res_high_po_0p69 L=115 ; divider unit
+XRB7 sb6 sb7 vss res_high_po_0p69 L=115 ; divider unit
+XRB8 sb7 sb8 vss res_high_po_0p69 L=115 ; divider unit
+XRB9 sb8 vss vss res_high_po_0p69 L=115 ; divider unit, 2:9 puts the tap 109 mV under the rail
+XMSP sp pi vdd vdd pfet_01v8 W=20 L=1 nf=2 ; 10 uA follower current
+XMFP vss vcm sp sp pfet_01v8_lvt W=20 L=1 nf=2 ; own well, body to source, lifts the rail to the rectifier input level
+XMSN sn pi vdd vdd pfet_01v8 W=20 L=1 nf=2 ; matched to MSP
+XMFN vss stap sn sn pfet_01v8_lvt W=20 L=1 nf=2 ; matched to MFP, large for a step error under 2 mV
 XMT tail pi vdd vdd pfet_01v8 W=0.42 L=1 nf=1 ; 0.2 uA, the 10 us setting
 XMTG gtail pi vdd vdd pfet_01v8 W=1.68 L=1 nf=1 ; 0.8 uA more while the gear runs
 XMTS tail gear_n gtail vdd pfet_01v8 W=0.42 L=0.15 nf=1 ; gear switch
-XM1 da sense tail tail pfet_01v8_lvt W=1 L=4 nf=1 ; input pair
-XM2 filt target tail tail pfet_01v8_lvt W=1 L=4 nf=1 ; matched to M1
-XM3 da da vss vss nfet_01v8 W=0.5 L=8 nf=1 ; mirror diode
-XM4 filt da vss vss nfet_01v8 W=0.5 L=8 nf=1 ; mirror output
-XRZ filt cf vss res_high_po_0p35 L=846 ; 800 kOhm, zero at 1e5 rad/s with CF
+XM1 da sense tail tail pfet_01v8_lvt W=4 L=8 nf=1 ; input pair, large for offset
+XM2 filt target tail tail pfet_01v8_lvt W=4 L=8 nf=1 ; matched to M1
+XM3 da da vss vss nfet_01v8 W=2 L=8 nf=1 ; mirror diode
+XM4 filt da vss vss nfet_01v8 W=2 L=8 nf=1 ; mirror output
+XRZ1 filt rz vss res_high_po_0p35 L=528 ; 500 kOhm, shorted while the gear runs
+XRZ2 rz cf vss res_high_po_0p35 L=318 ; 300 kOhm, zero at 1e5 rad/s with CF in series with RZ1
+XMZN filt gear rz vss nfet_01v8 W=2 L=0.15 nf=1 ; gear shunt across RZ1
+XMZP filt gear_n rz vdd pfet_01v8 W=2 L=0.15 nf=1 ; completes the gate
 XCF cf vss cap_mim_m3_1 W=76 L=76 ; 12 pF loop integrator
 XMV ctrl filt deg vss nfet_01v8 W=2 L=1 nf=1 ; filter voltage to loss current
 XRD deg vss vss res_high_po_0p35 L=106 ; 100 kOhm degeneration, about 8 uA per V
@@ -53,3 +70,5 @@ XMGN2 gear_n gear vss vss nfet_01v8 W=0.5 L=0.15 nf=1 ; gear_n driver
 Cw_ctrl ctrl vss wire C=40f ; wire load estimate, runs to both loss_gm cells
 Cw_sense sense vss wire C=20f ; wire load estimate
 Cw_target target vss wire C=20f ; wire load estimate
+Cw_sp sp vss wire C=20f ; wire load estimate, runs to both rectifiers
+Cw_sn sn vss wire C=20f ; wire load estimate
