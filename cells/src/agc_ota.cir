@@ -19,18 +19,18 @@ XMSP sp pi vdd vdd pfet_01v8 W=20 L=1 nf=2 ; 10 uA follower current
 XMFP vss vcm sp sp pfet_01v8_lvt W=20 L=1 nf=2 ; own well, body to source, lifts the rail to the rectifier input level
 XMSN sn pi vdd vdd pfet_01v8 W=20 L=1 nf=2 ; matched to MSP
 XMFN vss stap sn sn pfet_01v8_lvt W=20 L=1 nf=2 ; matched to MFP, large for a step error under 2 mV
-XMT tail pi vdd vdd pfet_01v8 W=0.42 L=1 nf=1 ; 0.2 uA, the 10 us setting
-XMTG gtail pi vdd vdd pfet_01v8 W=1.68 L=1 nf=1 ; 0.8 uA more while the gear runs
+XMT tail pi vdd vdd pfet_01v8 W=1.26 L=1 nf=1 ; 0.6 uA, the 10 us setting
+XMTG gtail pi vdd vdd pfet_01v8 W=4.8 L=1 nf=1 ; 2.4 uA more while the gear runs
 XMTS tail gear_n gtail vdd pfet_01v8 W=0.42 L=0.15 nf=1 ; gear switch
 XM1 da sense tail tail pfet_01v8_lvt W=4 L=8 nf=1 ; input pair, large for offset
 XM2 filt target tail tail pfet_01v8_lvt W=4 L=8 nf=1 ; matched to M1
 XM3 da da vss vss nfet_01v8 W=2 L=8 nf=1 ; mirror diode
 XM4 filt da vss vss nfet_01v8 W=2 L=8 nf=1 ; mirror output
-XRZ1 filt rz vss res_high_po_0p35 L=528 ; 500 kOhm, shorted while the gear runs
-XRZ2 rz cf vss res_high_po_0p35 L=318 ; 300 kOhm, zero at 1e5 rad/s with CF in series with RZ1
+XRZ1 filt rz vss res_high_po_0p35 L=634 ; 600 kOhm, shorted while the gear runs
+XRZ2 rz cf vss res_high_po_0p35 L=212 ; 200 kOhm, zero at 1.4e5 rad/s with CF in series with RZ1, 5.6e5 rad/s alone
 XMZN filt gear rz vss nfet_01v8 W=2 L=0.15 nf=1 ; gear shunt across RZ1
 XMZP filt gear_n rz vdd pfet_01v8 W=2 L=0.15 nf=1 ; completes the gate
-XCF cf vss cap_mim_m3_1 W=76 L=76 ; 12 pF loop integrator
+XCF cf vss cap_mim_m3_1 W=66 L=66 ; 9 pF loop integrator
 XMV ctrl filt deg vss nfet_01v8 W=2 L=1 nf=1 ; filter voltage to loss current
 XRD deg vss vss res_high_po_0p35 L=106 ; 100 kOhm degeneration, about 8 uA per V
 XMCD ctrl ctrl vdd vdd pfet_01v8 W=2 L=1 nf=1 ; ctrl diode, 1:3 with each loss_gm tail
@@ -61,7 +61,7 @@ XMON2 restart_n edge vss vss nfet_01v8 W=0.5 L=0.15 nf=1 ; nor
 XMRI1 restart restart_n vdd vdd pfet_01v8 W=1 L=0.15 nf=1 ; restart inverter
 XMRI2 restart restart_n vss vss nfet_01v8 W=0.5 L=0.15 nf=1 ; restart inverter
 XMGC gt pi vdd vdd pfet_01v8 W=0.5 L=2 nf=1 ; about 0.12 uA into the gear timer
-XCGT gt vss cap_mim_m3_1 W=17 L=17 ; 0.6 pF, about 5 us of gear
+XCGT gt vss cap_mim_m3_1 W=36 L=36 ; 2.6 pF, about 5 us of gear after the hold is released
 XMGR gt restart vss vss nfet_01v8 W=1 L=0.15 nf=1 ; timer reset at each restart
 XMGP1 gear gt vdd vdd pfet_01v8 W=0.5 L=1 nf=1 ; timer inverter, long to limit crowbar current
 XMGN1 gear gt vss vss nfet_01v8 W=0.5 L=1 nf=1 ; timer inverter
