@@ -10,7 +10,7 @@ Melquad range change while running, 4 MHz to 1 MHz
 Vdd     vdd      0   {vdd}
 Ven     en_src   0   PWL(0 0 1u 0 1.002u {vdd})
 Ren     en_src   en  1k
-Vrange  rh_src   0   PWL(0 {vdd} 40u {vdd} 40.002u 0)
+Vrange  rh_src   0   PWL(0 {vdd} 60u {vdd} 60.002u 0)
 Rrange  rh_src   range_hi 1k
 Iref    iref_src 0   10u
 Rref    iref     iref_src 1meg
@@ -33,8 +33,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save out_i out_q vdd vdd#branch
-tran 5n 90u 0 5n
-meas tran supply_a avg i(vdd) from=80u to=90u
+tran 5n 110u 0 5n
+meas tran supply_a avg i(vdd) from=100u to=110u
 let supply_ma = -1000 * supply_a
 let power_mw  = supply_ma * v(vdd)[0]
 print supply_ma power_mw
