@@ -9,6 +9,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from melquad.fit import (MeasurementError, coherent_fit, cycle_envelope,
                          envelope_drift, envelope_ripple, peak_ratio,
                          phase_difference, read_wave, settle_time)
@@ -22,6 +24,7 @@ MIN_AMPLITUDE  = 0.050
 DEAD_SWING     = 0.005
 MAX_DETUNING   = 0.50
 MIN_PEAK_RATIO = 0.95
+ERROR_DELAY    = 30e-6
 RANGE_HI_MHZ   = 4.0
 RANGE_LO_MHZ   = 1.0
 
@@ -37,6 +40,7 @@ class Oscillation:
     thd_q_pct:           float
     settle_us:           float
     envelope_ripple_pct: float
+    error_30us_pct:      float
 
 
 # -----------------------------------------------------------------------------
@@ -84,6 +88,7 @@ def analyse(time, signals, nominal_mhz, start_us, end_us=None):
     # Envelope checks
     settle = []
     ripple = []
+    errors = []
     for name, fit in fits.items():
         envelope = cycle_envelope(time, signals[name], frequency, start)
         tail_cycles = envelope.since(time[-1] - ANALYSIS_SPAN)
@@ -110,6 +115,7 @@ def analyse(time, signals, nominal_mhz, start_us, end_us=None):
         except MeasurementError as error:
             raise MeasurementError(f"{name}: {error}") from None
         ripple.append(envelope_ripple(tail_cycles))
+        errors.append(envelope_error(envelope, fit.amplitude, start + ERROR_DELAY))
 
     # Figures
     amplitude_i = fits["out_i"].amplitude
@@ -125,7 +131,19 @@ def analyse(time, signals, nominal_mhz, start_us, end_us=None):
         thd_q_pct=100 * fits["out_q"].thd,
         settle_us=1e6 * max(settle),
         envelope_ripple_pct=100 * max(ripple),
+        error_30us_pct=100 * max(errors, key=abs),
     )
+
+
+def envelope_error(envelope, final, time):
+    """Envelope at time, interpolated between cycle centres, against the final
+    amplitude."""
+    centres = envelope.centres
+    if not centres[0] <= time <= centres[-1]:
+        raise MeasurementError(f"the envelope at {time * 1e6:g} us is outside the "
+                               f"fitted cycles, {centres[0] * 1e6:g} us to "
+                               f"{centres[-1] * 1e6:g} us")
+    return float(np.interp(time, centres, envelope.amplitudes)) / final - 1.0
 
 
 # -----------------------------------------------------------------------------
@@ -141,10 +159,11 @@ def range_figures(time, signals, switch_us, enable_us):
     high = analyse(time, signals, RANGE_HI_MHZ, enable_us, switch_us)
     low = analyse(time, signals, RANGE_LO_MHZ, switch_us)
     return [
-        ("ratio",                  high.freq_mhz / low.freq_mhz),
-        ("freq_hi_mhz",            high.freq_mhz),
-        ("freq_lo_mhz",            low.freq_mhz),
-        ("settle_after_switch_us", low.settle_us),
+        ("ratio",                       high.freq_mhz / low.freq_mhz),
+        ("freq_hi_mhz",                 high.freq_mhz),
+        ("freq_lo_mhz",                 low.freq_mhz),
+        ("settle_after_switch_us",      low.settle_us),
+        ("error_30us_after_switch_pct", low.error_30us_pct),
     ]
 
 

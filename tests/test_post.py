@@ -25,8 +25,9 @@ NOISE  = 5e-6
 
 OSC_NAMES = ["freq_mhz", "amplitude_i_mv", "amplitude_q_mv", "phase_error_deg",
              "imbalance_pct", "thd_i_pct", "thd_q_pct", "settle_us",
-             "envelope_ripple_pct"]
-RANGE_NAMES = ["ratio", "freq_hi_mhz", "freq_lo_mhz", "settle_after_switch_us"]
+             "envelope_ripple_pct", "error_30us_pct"]
+RANGE_NAMES = ["ratio", "freq_hi_mhz", "freq_lo_mhz", "settle_after_switch_us",
+               "error_30us_after_switch_pct"]
 
 
 # -----------------------------------------------------------------------------
@@ -45,13 +46,13 @@ def output(time, frequency, amplitude=0.150, shift_deg=0.0, envelope=None, dc=1.
     return dc + amplitude * envelope * np.sin(theta) + noise
 
 
-def quadrature_pair(frequency=1e6, end=30e-6):
+def quadrature_pair(frequency=1e6, end=40e-6):
     time = solver_grid(frequency, end, seed=11)
     return time, {"out_i": output(time, frequency, seed=1),
                   "out_q": output(time, frequency, shift_deg=-90.0, seed=2)}
 
 
-def with_output(name, build, frequency=1e6, end=30e-6):
+def with_output(name, build, frequency=1e6, end=40e-6):
     """Quadrature pair with one output replaced by build(time)."""
     time, signals = quadrature_pair(frequency, end)
     signals[name] = build(time)
@@ -179,7 +180,7 @@ def test_osc_4m_from_signoff_dir(capsys, monkeypatch):
 
 def test_range_switch_from_signoff_dir(capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(CASES / "range_switch"))
-    figures = passing_figures(capsys, ["range", "--switch-us", "40", "--enable-us", "1"])
+    figures = passing_figures(capsys, ["range", "--switch-us", "60", "--enable-us", "1"])
     assert list(figures) == RANGE_NAMES
     assert figures["freq_hi_mhz"] == pytest.approx(3.95, rel=1e-5)
     assert figures["freq_lo_mhz"] == pytest.approx(1.0, rel=1e-5)
@@ -236,7 +237,7 @@ def test_no_file_and_no_signoff_dir(capsys, monkeypatch):
 
 def test_signoff_dir_without_wave(capsys, monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert_fails(capsys, ["range", "--switch-us", "40", "--enable-us", "1"], "does not exist")
+    assert_fails(capsys, ["range", "--switch-us", "60", "--enable-us", "1"], "does not exist")
 
 
 @pytest.mark.parametrize("arguments", [
@@ -350,6 +351,47 @@ def test_ripple_reports_the_worse_output(rippled):
     assert run.envelope_ripple_pct == pytest.approx(expected, abs=0.03)
 
 
+def settling(time, step):
+    """Envelope that starts step above its final value and settles with 10 us."""
+    return rise(time) * (1 + step * np.exp(-(time - ENABLE) / 10e-6))
+
+
+def expected_error_pct(step, end=70e-6):
+    """Envelope 30 us after enable against its mean over the last 10 us."""
+    tail = np.linspace(end - 10e-6, end, 1001)
+    final = 1 + step * np.mean(np.exp(-(tail - ENABLE) / 10e-6))
+    return 100 * ((1 + step * math.exp(-3.0)) / final - 1)
+
+
+@pytest.mark.parametrize("name", ["out_i", "out_q"])
+@pytest.mark.parametrize("step", [0.2, -0.2])
+def test_error_30us_known_answer(name, step):
+    shift = 0.0 if name == "out_i" else -90.0
+    time, signals = with_output(
+        name, lambda time: output(time, 1e6, shift_deg=shift, envelope=settling(time, step)),
+        end=70e-6)
+    run = analyse(time, signals, 1.0, 1.0)
+    assert run.error_30us_pct == pytest.approx(expected_error_pct(step), abs=0.05)
+    assert abs(run.error_30us_pct) == pytest.approx(0.96, abs=0.05)
+
+
+@pytest.mark.parametrize("larger", ["out_i", "out_q"])
+def test_error_30us_reports_the_larger_error(larger):
+    time = solver_grid(1e6, 70e-6, seed=11)
+    small, large = settling(time, 0.1), settling(time, -0.2)
+    envelopes = {larger: large, other(larger): small}
+    signals = {"out_i": output(time, 1e6, envelope=envelopes["out_i"], seed=1),
+               "out_q": output(time, 1e6, shift_deg=-90.0, envelope=envelopes["out_q"], seed=2)}
+    run = analyse(time, signals, 1.0, 1.0)
+    assert run.error_30us_pct == pytest.approx(expected_error_pct(-0.2), abs=0.05)
+
+
+def test_error_30us_needs_the_record_to_reach_it():
+    time, signals = quadrature_pair(end=30e-6)
+    with pytest.raises(MeasurementError, match="envelope at 31 us is outside the fitted cycles"):
+        analyse(time, signals, 1.0, 1.0)
+
+
 def test_settle_counts_from_the_enable_edge():
     time, signals = quadrature_pair()
     early = analyse(time, signals, 1.0, 1.0)
@@ -444,7 +486,7 @@ def test_wrong_range_fails(capsys):
 
 @pytest.mark.parametrize("enable_us, message", [
     (-1.0, "not inside the record"),
-    (25.0, "shorter than the 10 us analysis window"),
+    (35.0, "shorter than the 10 us analysis window"),
 ])
 def test_window_outside_record(enable_us, message):
     time, signals = quadrature_pair()
@@ -456,13 +498,13 @@ def test_window_outside_record(enable_us, message):
 # Range switch on synthetic records
 # -----------------------------------------------------------------------------
 
-def range_record(first, second, switch=40e-6, end=90e-6, seed=3):
+def range_record(first, second, switch=60e-6, end=110e-6, seed=3, recovery=2e-6):
     rng = np.random.default_rng(seed)
     time = solver_grid(max(first, second), end, samples_per_cycle=24, seed=11)
     theta = 2 * np.pi * (first * (np.minimum(time, switch) - ENABLE)
                          + second * np.clip(time - switch, 0, None))
     dip = np.where(time < switch, 1.0,
-                   1.0 - 0.5 * np.exp(-np.clip(time - switch, 0, None) / 2e-6))
+                   1.0 - 0.5 * np.exp(-np.clip(time - switch, 0, None) / recovery))
     envelope = 0.15 * rise(time, 3e-6, 1e-6) * dip
     return time, {"out_i": 1.3 + envelope * np.sin(theta) + rng.normal(0, NOISE, len(time)),
                   "out_q": 1.3 + envelope * np.sin(theta - np.pi / 2)
@@ -471,20 +513,30 @@ def range_record(first, second, switch=40e-6, end=90e-6, seed=3):
 
 def test_range_figures_known_answers():
     time, signals = range_record(4.1e6, 1.05e6)
-    figures = dict(range_figures(time, signals, 40.0, 1.0))
+    figures = dict(range_figures(time, signals, 60.0, 1.0))
     assert figures["freq_hi_mhz"] == pytest.approx(4.1, rel=1e-5)
     assert figures["freq_lo_mhz"] == pytest.approx(1.05, rel=1e-5)
     assert figures["ratio"] == pytest.approx(4.1 / 1.05, rel=1e-5)
     assert figures["settle_after_switch_us"] == pytest.approx(2.0 * math.log(5.0), abs=0.3)
 
 
+def test_range_error_30us_after_switch():
+    time, signals = range_record(4.0e6, 1.0e6, recovery=10e-6)
+    figures = dict(range_figures(time, signals, 60.0, 1.0))
+    tail = np.linspace(100e-6, 110e-6, 1001)
+    final = 1 - 0.5 * np.mean(np.exp(-(tail - 60e-6) / 10e-6))
+    expected = 100 * ((1 - 0.5 * math.exp(-3.0)) / final - 1)
+    assert figures["error_30us_after_switch_pct"] == pytest.approx(expected, abs=0.05)
+    assert expected == pytest.approx(-1.92, abs=0.02)
+
+
 def test_range_switch_in_the_wrong_direction_fails():
     time, signals = range_record(1.0e6, 4.0e6)
     with pytest.raises(MeasurementError, match="from nominal 4 MHz"):
-        range_figures(time, signals, 40.0, 1.0)
+        range_figures(time, signals, 60.0, 1.0)
 
 
 def test_range_switch_edge_too_late_fails():
     time, signals = range_record(4.0e6, 1.0e6)
     with pytest.raises(MeasurementError, match="from nominal 4 MHz"):
-        range_figures(time, signals, 60.0, 1.0)
+        range_figures(time, signals, 80.0, 1.0)

@@ -118,7 +118,7 @@ def main():
 
     # 4 MHz in run folder form, columns by plain name in another order
     frequency = 3.93e6
-    columns = oscillator(rng, frequency, 20e-6, 24, [
+    columns = oscillator(rng, frequency, 40e-6, 24, [
         (1.32, lambda time, theta: tone(theta, 0.150, rise(time, 3e-6, 1e-6))),
         (1.30, lambda time, theta: tone(theta - np.pi / 2, 0.150, rise(time, 3e-6, 1e-6))),
     ], names=("out_i", "out_q"))
@@ -128,7 +128,7 @@ def main():
 
     # Smooth compression of about 2% THD, which must pass
     a = 0.5
-    write("compressed.txt", oscillator(rng, 1.0e6, 30e-6, 32, [
+    write("compressed.txt", oscillator(rng, 1.0e6, 40e-6, 32, [
         (1.31, lambda time, theta: tone(theta, 0.150, rise(time, KICK, 1.5e-6),
                                         {3: (0.020, 0.0)})),
         (1.29, lambda time, theta: 0.150 * rise(time, KICK, 1.5e-6)
@@ -160,9 +160,9 @@ def main():
     write("flat.txt", {"time": time, "v(out_i)": np.full_like(time, 1.31),
                        "v(out_q)": np.full_like(time, 1.29)})
 
-    # Range switch, 3.95 MHz then 1 MHz from 40 us with a 50% amplitude dip
-    switch, f_high, f_low = 40e-6, 3.95e6, 1.0e6
-    time = time_grid(rng, 90e-6, lambda t: 1.0 / (f_high if t < switch else f_low), 20)
+    # Range switch, 3.95 MHz then 1 MHz from 60 us with a 50% amplitude dip
+    switch, f_high, f_low = 60e-6, 3.95e6, 1.0e6
+    time = time_grid(rng, 110e-6, lambda t: 1.0 / (f_high if t < switch else f_low), 20)
     theta = 2 * np.pi * (f_high * (np.minimum(time, switch) - ENABLE)
                          + f_low * np.clip(time - switch, 0, None))
     dip = np.where(time < switch, 1.0, 1.0 - 0.5 * np.exp(-np.clip(time - switch, 0, None) / 2e-6))
