@@ -4,17 +4,12 @@ XRLS vdd sense vss res_high_po_1p41 L=330 ; 75 kOhm, drops the inputs near 0.9 V
 XRLT vdd target vss res_high_po_1p41 L=330 ; matched to RLS, wide for matching
 XCLS sense vss cap_mim_m3_1 W=10 L=10 ; 0.2 pF with the load, filters what is left of the 2f ripple
 XCLT target vss cap_mim_m3_1 W=10 L=10 ; matched to CLS
-XRT1 vcm st1 vss res_high_po_0p69 L=115 ; step divider unit, about 55 kOhm
-XRT2 st1 stap vss res_high_po_0p69 L=115 ; divider unit
+XRT1 vcm stap vss res_high_po_0p69 L=115 ; step divider unit, about 55 kOhm
 XRB1 stap sb1 vss res_high_po_0p69 L=115 ; divider unit
 XRB2 sb1 sb2 vss res_high_po_0p69 L=115 ; divider unit
 XRB3 sb2 sb3 vss res_high_po_0p69 L=115 ; divider unit
 XRB4 sb3 sb4 vss res_high_po_0p69 L=115 ; divider unit
-XRB5 sb4 sb5 vss res_high_po_0p69 L=115 ; divider unit
-XRB6 sb5 sb6 vss res_high_po_0p69 L=115 ; divider unit
-XRB7 sb6 sb7 vss res_high_po_0p69 L=115 ; divider unit
-XRB8 sb7 sb8 vss res_high_po_0p69 L=115 ; divider unit
-XRB9 sb8 vss vss res_high_po_0p69 L=115 ; divider unit, 2:9 puts the tap 109 mV under the rail
+XRB5 sb4 vss vss res_high_po_0p69 L=115 ; divider unit, 1:5 puts the tap 100 mV under the rail
 XMSP sp pi vdd vdd pfet_01v8 W=20 L=1 nf=2 ; 10 uA follower current
 XMFP vss vcm sp sp pfet_01v8_lvt W=20 L=1 nf=2 ; own well, body to source, lifts the rail to the rectifier input level
 XMSN sn pi vdd vdd pfet_01v8 W=20 L=1 nf=2 ; matched to MSP
