@@ -5,6 +5,8 @@
 CELLS    := ccii rcbank loss_gm rectifier agc_ota bias cm_rail buffer
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG   := signoff/melquad.toml
+CORE     := signoff/melquad_core.toml
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BENCH    ?= osc_4m
 CORNER   ?= tt
 PYTHON   ?= python3
@@ -12,7 +14,7 @@ JOBS     ?= $(shell nproc)
 CROSSING := ff_lowsupply,ss_cold_low_rc,ff_high_rc,ss_hot
 BENCHES  := osc_1m osc_4m range_switch ccii_port ccii_loop cm_rail_loop bias_start
 
-.PHONY: all schematics netlists bench tests signoff check ci crossings mismatch200 clean
+.PHONY: all schematics netlists layout picture bench tests signoff signoff-core check ci crossings mismatch200 clean
 
 all: netlists
 
@@ -25,7 +27,7 @@ schematics: $(CELLS:%=cells/%.sch)
 cells/%.sch: cells/src/%.cir cells/gen_sch.py
 	$(PYTHON) cells/gen_sch.py $*
 
-netlists: $(CELLS:%=build/%.spice)
+netlists: $(CELLS:%=build/%.spice) build/melquad_core.spice
 
 build/%.spice: cells/%.sch
 	@mkdir -p build $(HOME)/.xschem
@@ -34,23 +36,48 @@ build/%.spice: cells/%.sch
 	    -o $(CURDIR)/build ../cells/$*.sch
 	@test -s $@
 
+build/melquad_core.spice: build/ccii.spice build/rcbank.spice spice/melquad_core.spice
+	cat $^ > $@
+
+# -----------------------------------------------------------------------------
+# Core layout
+# -----------------------------------------------------------------------------
+
+# The generated device cells are removed first, because Magic would reuse a
+# stale cell of the same name.
+layout: build/melquad_core.mag
+
+build/melquad_core.mag: layout/melquad_core.tcl
+	@mkdir -p build
+	rm -f build/melquad_core.mag build/sky130_fd_pr__*.mag
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/melquad_core.tcl > build/layout.log 2>&1 \
+	    || { tail -20 build/layout.log; exit 1; }
+	@test -s $@
+
+picture: layout
+	signoff extract $(CORE) melquad_core
+	$(PYTHON_EXE) layout/picture.py build/extracted/melquad_core.gds doc/melquad_core.png
+
 # -----------------------------------------------------------------------------
 # Simulation and tests
 # -----------------------------------------------------------------------------
 
-bench: netlists
+bench: netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 tests:
 	$(PYTHON) -m pytest -q tests
 
 # Prints the open items first, so the verdict is the last line of the log.
-signoff: netlists
+signoff: netlists layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	signoff run $(CORE); core=$$?; signoff run $(CONFIG) && exit $$core
 
-check: netlists tests signoff
+signoff-core: netlists layout
+	signoff run $(CORE)
+
+check: netlists layout tests signoff
 
 ci:
 	bash .ci/run
@@ -59,12 +86,12 @@ ci:
 # Longer runs, outside CI
 # -----------------------------------------------------------------------------
 
-crossings: netlists
+crossings: netlists layout
 	signoff sim runs/crossings.toml $(BENCHES) --corner $(CROSSING) \
 	    --samples 0 -j $(JOBS) --out build/signoff/crossings \
 	    > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
-mismatch200: netlists
+mismatch200: netlists layout
 	signoff sim $(CONFIG) osc_4m osc_1m --corner tt --samples 200 \
 	    -j $(JOBS) --out build/signoff/mismatch200 \
 	    > build/mismatch200.log 2>&1; status=$$?; cat build/mismatch200.log; exit $$status

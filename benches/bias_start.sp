@@ -3,8 +3,6 @@ Melquad bias start-up on the slowest supply ramp
 * bias_start        Bias start-up on a 10 us supply ramp
 * =============================================================================
 
-.include spice/melquad_core.spice
-
 * -----------------------------------------------------------------------------
 * Supplies and pins
 * -----------------------------------------------------------------------------

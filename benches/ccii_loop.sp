@@ -3,8 +3,6 @@ Melquad conveyor X follower loop gain on its bank
 * ccii_loop        Conveyor X follower loop stability
 * =============================================================================
 
-.include spice/melquad_core.spice
-
 * -----------------------------------------------------------------------------
 * Supplies and pins
 * -----------------------------------------------------------------------------

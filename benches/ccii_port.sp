@@ -3,8 +3,6 @@ Melquad conveyor port figures, Y and Z at 0.4 V to 0.8 V
 * ccii_port        Conveyor Rx, pole, Z gain and Zout
 * =============================================================================
 
-.include spice/melquad_core.spice
-
 * -----------------------------------------------------------------------------
 * Supplies and pins
 * -----------------------------------------------------------------------------

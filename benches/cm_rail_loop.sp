@@ -3,8 +3,6 @@ Melquad rail servo and follower loops, impedance and load
 * cm_rail_loop        Rail loop gain, impedance and load
 * =============================================================================
 
-.include spice/melquad_core.spice
-
 * -----------------------------------------------------------------------------
 * Supplies and pins
 * -----------------------------------------------------------------------------

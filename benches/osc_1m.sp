@@ -3,7 +3,6 @@ Melquad oscillator, 1 MHz range, from the enable edge
 * osc_1m.sp        Start-up and steady tone, 1 MHz range
 * =============================================================================
 
-.include spice/melquad_core.spice
 .include spice/melquad.spice
 
 * supply and pins, as the chip sees them

@@ -3,7 +3,6 @@ Melquad oscillator, 4 MHz range, from the enable edge
 * osc_4m.sp        Start-up and steady tone, 4 MHz range
 * =============================================================================
 
-.include spice/melquad_core.spice
 .include spice/melquad.spice
 
 * supply and pins, as the chip sees them

@@ -3,7 +3,6 @@ Melquad range change while running, 4 MHz to 1 MHz
 * range_switch.sp        Range change while running
 * =============================================================================
 
-.include spice/melquad_core.spice
 .include spice/melquad.spice
 
 * supply and pins, as the chip sees them

@@ -30,8 +30,3 @@ XMPCB ncas pb vdd vdd pfet_01v8 W=20 L=1 nf=2 ; 10 uA into the NMOS cascode bias
 XMNCB ncas ncas vss vss nfet_01v8 W=1.6 L=1.5 nf=1 ; sets the cascode gate near 0.85 V, so X and Z keep saturation down to 0.4 V
 XMNPB pcas nb vss vss nfet_01v8 W=2 L=1 nf=1 ; 10 uA out of the PMOS cascode bias
 XMPPB pcas pcas vdd vdd pfet_01v8 W=1.5 L=1 nf=1 ; long diode for the PMOS cascode gate
-Cw_gn gn vss wire C=10f ; wire load estimate
-Cw_h h vss wire C=10f ; wire load estimate
-Cw_x x vss wire C=20f ; wire load estimate
-Cw_zp zp vss wire C=10f ; wire load estimate
-Cw_zn zn vss wire C=10f ; wire load estimate
