@@ -1,0 +1,561 @@
+# =============================================================================
+# melquad_core.tcl        Melquad core layout from device and track tables
+# =============================================================================
+
+# Every terminal is brought to a vertical metal3 wire on its own grid column,
+# which runs straight to its net's horizontal metal4 track in the band between
+# the nfet row (A, below) and the pfet row (B, above). Row A columns sit on
+# even multiples of 0.7 um and row B columns on odd ones, so the two rows
+# never share a column. Stage 2 is drawn first at x > 0 and stage 1 is its
+# mirror image about x = 0.
+
+# -----------------------------------------------------------------------------
+# Conveyor table
+# -----------------------------------------------------------------------------
+
+# Each row lists the units from the axis outward: instance, model, finger
+# width, length, fingers, then gate, source, drain and bulk nets. A device
+# split into units for a common-centroid group keeps its schematic name with
+# a letter added, and netgen merges the parallel units back. Nets in lower
+# case are the conveyor's own, the rest are the core's ports.
+set conveyor_b {
+    {MP1a  pfet_01v8_lvt 5    0.5 2  Y     tail  gn    tail}
+    {MP2a  pfet_01v8_lvt 5    0.5 2  XFB   tail  dn    tail}
+    {MP2b  pfet_01v8_lvt 5    0.5 2  XFB   tail  dn    tail}
+    {MP1b  pfet_01v8_lvt 5    0.5 2  Y     tail  gn    tail}
+    {MPT   pfet_01v8     10   2   16 PB    VDD   tail  VDD}
+    {MPG   pfet_01v8     10   1   4  PB    VDD   h     VDD}
+    {MPZIa pfet_01v8_lvt 7.5  0.5 2  pd    VDD   ai    VDD}
+    {MPZPa pfet_01v8_lvt 7.5  0.5 2  pd    VDD   zpp   VDD}
+    {MPDa  pfet_01v8_lvt 7.5  0.5 2  pd    VDD   pds   VDD}
+    {MPDb  pfet_01v8_lvt 7.5  0.5 2  pd    VDD   pds   VDD}
+    {MPZPb pfet_01v8_lvt 7.5  0.5 2  pd    VDD   zpp   VDD}
+    {MPZIb pfet_01v8_lvt 7.5  0.5 2  pd    VDD   ai    VDD}
+    {MPDC  pfet_01v8     7.5  1   8  pcas  pds   pd    VDD}
+    {MPZPC pfet_01v8     7.5  1   8  pcas  zpp   ZP    VDD}
+    {MPZIC pfet_01v8     7.5  1   8  pcas  ai    bic   VDD}
+    {MPZB  pfet_01v8     10   1   8  PB    VDD   zbp   VDD}
+    {MPZBC pfet_01v8     7.5  1   8  pcas  zbp   ZN    VDD}
+    {MPCB  pfet_01v8     10   1   2  PB    VDD   ncas  VDD}
+    {MPPB  pfet_01v8     1.5  1   1  pcas  VDD   pcas  VDD}
+    {XCC   cap_mim_m3_1  10   10  1  hc    gn    -     -}
+}
+set conveyor_a {
+    {MN1   nfet_01v8_lvt 8    1   1  dn    VSS   dn    VSS}
+    {MN2   nfet_01v8_lvt 8    1   1  dn    VSS   gn    VSS}
+    {MNG   nfet_01v8_lvt 8    0.5 1  gn    VSS   h     VSS}
+    {XRC   res_high_po_0p35 0.35 3.5 1 h   hc    -     -}
+    {MNF   nfet_01v8_lvt 5    0.5 8  h     X     pd    VSS}
+    {MNB   nfet_01v8     8    1   1  NB    VSS   xs    VSS}
+    {MNBC  nfet_01v8     8    1   4  ncas  xs    X     VSS}
+    {MNZP  nfet_01v8     8    1   1  NB    VSS   zpn   VSS}
+    {MNZPC nfet_01v8     8    1   4  ncas  zpn   ZP    VSS}
+    {MNZNa nfet_01v8     8    0.5 1  bic   VSS   znn   VSS}
+    {MNZIDa nfet_01v8    8    0.5 1  bic   VSS   bi    VSS}
+    {MNZIDb nfet_01v8    8    0.5 1  bic   VSS   bi    VSS}
+    {MNZNb nfet_01v8     8    0.5 1  bic   VSS   znn   VSS}
+    {MNZIDC nfet_01v8    8    1   4  ncas  bi    bic   VSS}
+    {MNZNC nfet_01v8     8    1   4  ncas  znn   ZN    VSS}
+    {MNCB  nfet_01v8     1.6  1.5 1  ncas  VSS   ncas  VSS}
+    {MNPB  nfet_01v8     2    1   1  NB    VSS   pcas  VSS}
+}
+
+# Bank switches and gate drivers, from the resistor array outward.
+set bank_a {
+    {MNHI  nfet_01v8_lvt 5    0.15 4 rh    VCM   shi   VSS}
+    {MNLO  nfet_01v8_lvt 5    0.15 4 rh_n  VCM   slo   VSS}
+    {MNI1  nfet_01v8     1    0.15 1 RANGE_HI VSS rh_n VSS}
+    {MNI2  nfet_01v8     1    0.15 1 rh_n  VSS   rh    VSS}
+}
+set bank_b {
+    {MPHI  pfet_01v8_lvt 5    0.35 4 rh_n  VCM   shi   VDD}
+    {MPLO  pfet_01v8_lvt 5    0.35 4 rh    VCM   slo   VDD}
+    {MPI1  pfet_01v8     2    0.15 1 RANGE_HI VDD rh_n VDD}
+    {MPI2  pfet_01v8     2    0.15 1 rh_n  VDD   rh    VDD}
+}
+
+# Resistor array, left to right: D dummy, A stage 1, B stage 2. Each stage's
+# segments are joined in series in the order they appear.
+set hi_order [split DABBAABBAD ""]
+set lo_order [split DABBAABBAABBAABBAABBAABBAABBAABBAD ""]
+set hi_length 20.16
+set lo_length 20.52
+set segment_pitch 4.2
+
+# Integrating capacitor quarters, top row first (stage 1 = A, stage 2 = B).
+set mim_rows {{A B B A} {B A A B}}
+set mim_size 21
+set mim_pitch_x 24.5
+set mim_pitch_y 24
+
+# -----------------------------------------------------------------------------
+# Track table
+# -----------------------------------------------------------------------------
+
+# Tracks are packed from the bottom of the band in this order, and two nets
+# whose spans do not overlap share a level. Nets missing here follow in the
+# order met. node_i, node_q and hc take a double track for the via4 that
+# lands on them.
+set track_order {
+    b?_hi1 b?_hi2 b?_hi3
+    b?_lo1 b?_lo2 b?_lo3 b?_lo4 b?_lo5 b?_lo6 b?_lo7 b?_lo8
+    b?_lo9 b?_lo10 b?_lo11 b?_lo12 b?_lo13 b?_lo14 b?_lo15
+    b?_shi b?_slo b?_rh b?_rh_n x? vcm range_hi
+    c?_xs c?_zpn c?_znn c?_bi c?_dn c?_gn c?_h c?_pd c?_ncas
+    zp? zn? c?_zpp c?_ai c?_bic c?_pds c?_zbp c?_pcas c?_tail
+    y? xfb? pb nb vss vdd c?_hc node_i node_q
+}
+set wide_nets {node_i node_q c1_hc c2_hc}
+set ports {y1 xfb1 x1 zp1 zn1 y2 xfb2 x2 zp2 zn2 node_i node_q vcm range_hi pb nb vdd vss}
+
+# -----------------------------------------------------------------------------
+# Geometry helpers
+# -----------------------------------------------------------------------------
+
+set pitch 0.7
+set band_pitch 1.0
+set row_a_top -1.5
+set terminals {}
+set dry 0
+
+proc on_grid {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+
+proc paint_box {layer x1 y1 x2 y2} {
+    if {$::dry} { return }
+    box [on_grid [expr {min($x1,$x2)}]]um [on_grid [expr {min($y1,$y2)}]]um \
+        [on_grid [expr {max($x1,$x2)}]]um [on_grid [expr {max($y1,$y2)}]]um
+    paint $layer
+}
+
+proc paint_square {layer x y size {sy ""}} {
+    if {$sy eq ""} { set sy $size }
+    paint_box $layer [expr {$x - $size/2.0}] [expr {$y - $sy/2.0}] \
+        [expr {$x + $size/2.0}] [expr {$y + $sy/2.0}]
+}
+
+proc stack_via1 {x y} { paint_square m1 $x $y 0.32 0.26; paint_square m2 $x $y 0.32 0.26; paint_square via1 $x $y 0.26 }
+proc stack_via2 {x y} { paint_square m2 $x $y 0.37; paint_square m3 $x $y 0.34; paint_square via2 $x $y 0.28 }
+proc stack_via3 {x y} { paint_square m3 $x $y 0.34 0.38; paint_square m4 $x $y 0.34; paint_square via3 $x $y 0.32 }
+proc stack_via4 {x y} { paint_square m4 $x $y 1.18; paint_square m5 $x $y 1.6; paint_square via4 $x $y 1.18 }
+
+# Column index of x on the wire grid; rows A and B own even and odd columns.
+proc column_of {x} { return [expr {int(round($x / $::pitch))}] }
+
+# Next free column at or beyond x, moving in dir, for the given row.
+proc next_column {x row dir} {
+    set k [expr {$dir > 0 ? int(ceil($x / $::pitch - 1e-6)) : int(floor($x / $::pitch + 1e-6))}]
+    set parity [expr {$row eq "A" ? 0 : 1}]
+    while {($k & 1) != $parity} { incr k $dir }
+    return [expr {$k * $::pitch}]
+}
+
+proc terminal {net x y layer} { lappend ::terminals [list $net [on_grid $x] [on_grid $y] $layer] }
+
+proc place_device {inst device params cx cy} {
+    if {$::dry} { return }
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$device $inst {*}$params
+    select cell $inst
+    set b [box values]
+    set w [expr {([lindex $b 2] - [lindex $b 0]) / 200.0}]
+    set h [expr {([lindex $b 3] - [lindex $b 1]) / 200.0}]
+    move to [on_grid [expr {$cx - $w/2.0}]]um [on_grid [expr {$cy - $h/2.0}]]um
+    select clear
+}
+
+# Net name of a table entry for a stage: core ports in capitals take the
+# stage number where they have one, the rest get the block prefix.
+proc net_of {name stage prefix} {
+    if {$name eq "-"} { return "" }
+    if {[string is upper [string index $name 0]]} {
+        set lower [string tolower $name]
+        if {$lower in {y xfb x zp zn}} { return $lower$stage }
+        return $lower
+    }
+    return ${prefix}${stage}_$name
+}
+
+# -----------------------------------------------------------------------------
+# MOS unit
+# -----------------------------------------------------------------------------
+
+proc mos_pitch {l} {
+    set he [expr {ceil(max($l, 0.185) / 2.0 * 200.0 - 1e-6) / 200.0}]
+    return [expr {2.0 * $he + 0.29}]
+}
+
+proc mos_size {model w l nf} {
+    set hw [expr {$nf * [mos_pitch $l] / 2.0 + 0.57}]
+    set hh [expr {$w / 2.0 + ([string match p* $model] ? 0.83 : 0.785)}]
+    return [list $hw $hh]
+}
+
+# Columns for bulk, source, drain and gate(s), starting at the unit's near
+# edge and moving in dir. Returns the attach x of each and the far edge.
+proc mos_columns {model w l nf cx row dir} {
+    lassign [mos_size $model $w $l $nf] hw hh
+    set last [expr {$cx + $dir * $nf * [mos_pitch $l] / 2.0}]
+    set x [next_column [expr {$cx - $dir * ($hw - 0.3)}] $row $dir]
+    set b $x
+    set s [next_column [expr {$x + $dir * 1.4}] $row $dir]
+    set d [next_column [expr {$s + $dir * 1.4}] $row $dir]
+    set g [next_column [expr {$d + $dir * 1.4}] $row $dir]
+    set reach [expr {$last + $dir * 0.45}]
+    if {$dir * ($g - $reach) < 0} { set g [next_column $reach $row $dir] }
+    set columns [list $b $s $d $g]
+    if {$nf > 1 && $l < 0.26} {
+        set g2 [next_column [expr {$g + $dir * 1.4}] $row $dir]
+        lappend columns $g2
+        set g $g2
+    }
+    set edge [expr {$dir > 0 ? max($g + 0.5, $cx + $hw + 0.35) : min($g - 0.5, $cx - $hw - 0.35)}]
+    return [list $columns $edge]
+}
+
+proc mos {inst model w l nf cx cy nets columns dir} {
+    lassign $nets gnet snet dnet bnet
+    lassign $columns xb xs xd xg xg2
+    lassign [mos_size $model $w $l $nf] hw hh
+    set p [mos_pitch $l]
+    place_device $inst $model [list w $w l $l nf $nf guard 1 viagb 100] $cx $cy
+
+    # gate straps, both sides when the generator alternates its contacts
+    set goff [expr {[string match p* $model] ? 0.205 : 0.16}]
+    set interleaved [expr {$nf > 1 && $l < 0.26}]
+    set first [expr {$cx - ($nf - 1) * $p / 2.0}]
+    set last [expr {$cx + ($nf - 1) * $p / 2.0}]
+    set top [expr {$cy + $w / 2.0 + $goff + 0.115}]
+    set reach [expr {$dir > 0 ? max($last + 0.15, $xg + 0.16) : min($first - 0.15, $xg - 0.16)}]
+    set from [expr {$dir > 0 ? $first - 0.15 : $last + 0.15}]
+    paint_box m1 $from [expr {$top - 0.115}] $reach [expr {$top + 0.115}]
+    terminal $gnet $xg $top m1
+    if {$interleaved} {
+        set bottom [expr {$cy - $w / 2.0 - $goff - 0.115}]
+        set reach [expr {$dir > 0 ? max($last + 0.15, $xg2 + 0.16) : min($first - 0.15, $xg2 - 0.16)}]
+        paint_box m1 $from [expr {$bottom - 0.115}] $reach [expr {$bottom + 0.115}]
+        terminal $gnet $xg2 $bottom m1
+    }
+
+    # source and drain straps on metal2
+    set offset [expr {max($w / 4.0, 0.3)}]
+    foreach parity {0 1} net [list $snet $dnet] x [list $xs $xd] y [list [expr {$cy - $offset}] [expr {$cy + $offset}]] {
+        set lo $x
+        set hi $x
+        for {set i $parity} {$i <= $nf} {incr i 2} {
+            set xc [expr {$cx + ($i - $nf / 2.0) * $p}]
+            paint_square m1 $xc $y 0.26 0.32
+            paint_square via1 $xc $y 0.26
+            set lo [expr {min($lo, $xc)}]
+            set hi [expr {max($hi, $xc)}]
+        }
+        paint_box m2 [expr {$lo - 0.185}] [expr {$y - 0.16}] [expr {$hi + 0.185}] [expr {$y + 0.16}]
+        terminal $net $x $y m2
+    }
+
+    # bulk on the guard ring's bottom side
+    set yb [expr {$cy - $hh}]
+    set lo [expr {min($xb - 0.16, $cx - $hw)}]
+    set hi [expr {max($xb + 0.16, $cx + $hw)}]
+    paint_box m1 $lo [expr {$yb - 0.115}] $hi [expr {$yb + 0.115}]
+    terminal $bnet $xb $yb m1
+}
+
+# -----------------------------------------------------------------------------
+# Row placement
+# -----------------------------------------------------------------------------
+
+# Places a table's units outward from x0 (stage 2, dir +1) and draws both
+# stages. Returns the far edge reached on the stage 2 side.
+proc place_row {table row x0 prefix} {
+    set x $x0
+    foreach unit $table {
+        lassign $unit inst model w l nf g s d b
+        set nets1 {}
+        set nets2 {}
+        foreach n [list $g $s $d $b] {
+            lappend nets1 [net_of $n 1 $prefix]
+            lappend nets2 [net_of $n 2 $prefix]
+        }
+        switch -glob $model {
+            cap_mim* {
+                set half [expr {$w / 2.0 + 1.2}]
+                set cx [expr {$x + $half + 1.0}]
+                set cy [expr {$row eq "A" ? $::row_a_top - $half : $::row_b_bottom + $half}]
+                foreach stage {1 2} sign {-1 1} nets [list $nets1 $nets2] {
+                    set xc [expr {$sign * $cx}]
+                    place_device ${inst}_$stage $model [list w $w l $l] $xc $cy
+                    set plate [expr {$xc - 0.73}]
+                    lappend ::m5_terminals [list [lindex $nets 0] $plate $cy 1]
+                    set xm [next_column [expr {$xc + 2.0 * $sign}] $row $sign]
+                    set edge [expr {$cy + ($row eq "A" ? 1 : -1) * ($l / 2.0 + 0.2)}]
+                    paint_box m3 [expr {$xm - 0.17}] $edge [expr {$xm + 0.17}] [expr {$edge + ($row eq "A" ? 0.5 : -0.5)}]
+                    terminal [lindex $nets 1] $xm [expr {$edge + ($row eq "A" ? 0.3 : -0.3)}] m3
+                }
+                set x [expr {$cx + $half + 2.5}]
+            }
+            res_high_po* {
+                set half [expr {$l / 2.0 + 2.3}]
+                set cx [next_column [expr {$x + 0.6}] $row 1]
+                set cy [expr {$row eq "A" ? $::row_a_top - $half : $::row_b_bottom + $half}]
+                set pad [expr {($l - 0.16) / 2.0 + 1.08}]
+                foreach stage {1 2} sign {-1 1} nets [list $nets1 $nets2] {
+                    set xc [expr {$sign * $cx}]
+                    place_device ${inst}_$stage $model [list l $l guard 0] $xc $cy
+                    terminal [lindex $nets 0] $xc [expr {$cy + $pad}] m1
+                    set xe [expr {$xc + $sign * 1.4}]
+                    paint_box m1 [expr {$xc - $sign * 0.13}] [expr {$cy - $pad - 0.13}] [expr {$xe + $sign * 0.16}] [expr {$cy - $pad + 0.13}]
+                    terminal [lindex $nets 1] $xe [expr {$cy - $pad}] m1
+                }
+                set x [expr {$cx + 2.5}]
+            }
+            default {
+                lassign [mos_size $model $w $l $nf] hw hh
+                set cx [expr {$x + $hw + 0.35}]
+                set cy [expr {$row eq "A" ? $::row_a_top - $hh - 0.35 : $::row_b_bottom + $hh + 0.35}]
+                lassign [mos_columns $model $w $l $nf $cx $row 1] columns edge
+                set mirrored {}
+                foreach c $columns { lappend mirrored [expr {-$c}] }
+                mos ${inst}_1 $model $w $l $nf [expr {-$cx}] $cy $nets1 $mirrored -1
+                mos ${inst}_2 $model $w $l $nf $cx $cy $nets2 $columns 1
+                set x [expr {$edge + 1.6}]
+            }
+        }
+    }
+    return $x
+}
+
+# -----------------------------------------------------------------------------
+# Start
+# -----------------------------------------------------------------------------
+
+cd build
+drc off
+load melquad_core
+set m5_terminals {}
+
+# The band height is known only after the tracks are packed, so row B is
+# drawn last at the height that the tracks leave.
+
+# -----------------------------------------------------------------------------
+# Row A: resistor array, bank switches, conveyor nfets
+# -----------------------------------------------------------------------------
+
+proc resistor_array {order length x0 kind} {
+    set count {A 0 B 0}
+    set total {A 0 B 0}
+    foreach c $order { if {$c ne "D"} { dict incr total $c } }
+    set half [expr {$length / 2.0 + 2.3}]
+    set cy [expr {$::row_a_top - $half}]
+    set pad [expr {($length - 0.16) / 2.0 + 1.08}]
+    set i 0
+    foreach c $order {
+        set cx [expr {$x0 + $i * $::segment_pitch}]
+        place_device R${kind}_$i res_high_po_2p85 [list l $length guard 0] $cx $cy
+        if {$c eq "D"} {
+            set ends {vss vss}
+        } else {
+            set stage [expr {$c eq "A" ? 1 : 2}]
+            set k [dict get $count $c]
+            set n [dict get $total $c]
+            set from [expr {$k == 0 ? "x$stage" : "b${stage}_${kind}$k"}]
+            set to [expr {$k == $n - 1 ? "b${stage}_s$kind" : "b${stage}_${kind}[expr {$k + 1}]"}]
+            set ends [expr {$k % 2 ? [list $to $from] : [list $from $to]}]
+            dict incr count $c
+        }
+        terminal [lindex $ends 0] [expr {$cx - 0.7}] [expr {$cy + $pad}] m1
+        terminal [lindex $ends 1] [expr {$cx + 0.7}] [expr {$cy - $pad}] m1
+        incr i
+    }
+    return [expr {$x0 + ($i - 1) * $::segment_pitch}]
+}
+
+# Both arrays centred on the axis; segment centres fall midway between two
+# row A columns so that both ends get a column.
+set segments [expr {[llength $hi_order] + [llength $lo_order]}]
+set x0 [expr {-($segments - 1) * $segment_pitch / 2.0}]
+set x_hi_end [resistor_array $hi_order $hi_length $x0 hi]
+set x_lo_end [resistor_array $lo_order $lo_length [expr {$x_hi_end + $segment_pitch}] lo]
+set row_a_edge [expr {$x_lo_end + 3.0}]
+set row_a_edge [place_row $bank_a A $row_a_edge b]
+set row_a_edge [place_row $conveyor_a A [expr {$row_a_edge + 1.0}] c]
+
+# -----------------------------------------------------------------------------
+# Row B: integrating capacitors, bank switches, conveyor pfets
+# -----------------------------------------------------------------------------
+
+# The quarters share one metal3 bottom plate. Their top plates are joined on
+# metal5, stage 1 leaving at the left edge and stage 2 at the right.
+proc mim_array {} {
+    set columns [llength [lindex $::mim_rows 0]]
+    set rows [llength $::mim_rows]
+    set half [expr {$::mim_size / 2.0}]
+    set y_bottom [expr {$::row_b_bottom + 1.5 + $half + 1.0}]
+    set x_first [expr {-($columns - 1) * $::mim_pitch_x / 2.0}]
+    set left [expr {$x_first - $half - 1.0}]
+    set right [expr {-$x_first + $half + 2.2}]
+    set top [expr {$y_bottom + ($rows - 1) * $::mim_pitch_y + $half + 1.0}]
+    paint_box m3 $left [expr {$y_bottom - $half - 1.0}] $right $top
+    set x_left [expr {$left - 2.5}]
+    set x_right [expr {$right + 2.5}]
+    set line_y {}
+    for {set r 0} {$r < $rows} {incr r} {
+        set y [expr {$y_bottom + ($rows - 1 - $r) * $::mim_pitch_y}]
+        set a_last $x_left
+        set b_first $x_right
+        for {set c 0} {$c < $columns} {incr c} {
+            set x [expr {$x_first + $c * $::mim_pitch_x}]
+            set kind [lindex $::mim_rows $r $c]
+            place_device C${kind}_${r}_$c cap_mim_m3_1 [list w $::mim_size l $::mim_size] [expr {$x + 0.73}] $y
+            if {$kind eq "A"} {
+                stack_via4 $x [expr {$y + 5.0}]
+                set a_last [expr {max($a_last, $x)}]
+            } else {
+                stack_via4 $x [expr {$y - 5.0}]
+                set b_first [expr {min($b_first, $x)}]
+            }
+        }
+        paint_box m5 [expr {$x_left - 0.8}] [expr {$y + 4.2}] [expr {$a_last + 0.8}] [expr {$y + 5.8}]
+        paint_box m5 [expr {$b_first - 0.8}] [expr {$y - 5.8}] [expr {$x_right + 0.8}] [expr {$y - 4.2}]
+        lappend line_y $y
+    }
+    set y_low [tcl::mathfunc::min {*}$line_y]
+    set y_high [tcl::mathfunc::max {*}$line_y]
+    paint_box m5 [expr {$x_left - 0.8}] [expr {$y_low + 4.2}] [expr {$x_left + 0.8}] [expr {$y_high + 5.8}]
+    paint_box m5 [expr {$x_right - 0.8}] [expr {$y_low - 5.8}] [expr {$x_right + 0.8}] [expr {$y_high - 4.2}]
+    lappend ::m5_terminals [list node_i $x_left [expr {$y_low + 5.0}] 0]
+    lappend ::m5_terminals [list node_q $x_right [expr {$y_low - 5.0}] 0]
+    terminal vss [next_column 0.5 B 1] [expr {$y_bottom - $half - 0.7}] m3
+    return [expr {$x_right + 3.0}]
+}
+
+proc row_b {} {
+    set edge [mim_array]
+    set edge [place_row $::bank_b B $edge b]
+    place_row $::conveyor_b B [expr {$edge + 1.0}] c
+}
+
+# Row B is first placed without drawing to learn its columns, then drawn
+# once the band height is known.
+set row_a_terminals $terminals
+set dry 1
+set row_b_bottom 0.0
+row_b
+set dry 0
+
+# -----------------------------------------------------------------------------
+# Track packing
+# -----------------------------------------------------------------------------
+
+proc both_stages {pattern} {
+    if {[string first ? $pattern] < 0} { return [list $pattern] }
+    return [list [string map {? 1} $pattern] [string map {? 2} $pattern]]
+}
+
+set span {}
+foreach t $terminals {
+    lassign $t net x
+    if {![dict exists $span $net]} { dict set span $net [list $x $x] }
+    lassign [dict get $span $net] lo hi
+    dict set span $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+}
+foreach t $m5_terminals {
+    lassign $t net x
+    if {![dict exists $span $net]} { dict set span $net [list $x $x] }
+    lassign [dict get $span $net] lo hi
+    dict set span $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+}
+
+set order {}
+foreach pattern $track_order {
+    foreach net [both_stages $pattern] { if {[dict exists $span $net]} { lappend order $net } }
+}
+foreach net [dict keys $span] { if {$net ni $order} { lappend order $net } }
+
+set occupied {}
+set level_of {}
+foreach net $order {
+    lassign [dict get $span $net] lo hi
+    set lo [expr {$lo - 2.0}]
+    set hi [expr {$hi + 2.0}]
+    set need [expr {$net in $wide_nets ? 2 : 1}]
+    for {set level 0} {1} {incr level} {
+        set free 1
+        for {set k $level} {$k < $level + $need} {incr k} {
+            if {![dict exists $occupied $k]} { continue }
+            foreach used [dict get $occupied $k] {
+                if {$lo < [lindex $used 1] && [lindex $used 0] < $hi} { set free 0 }
+            }
+        }
+        if {$free} { break }
+    }
+    for {set k $level} {$k < $level + $need} {incr k} { dict lappend occupied $k [list $lo $hi] }
+    dict set level_of $net [list $level $need]
+}
+set levels [expr {[tcl::mathfunc::max {*}[dict keys $occupied]] + 1}]
+
+set band_base 0.5
+set track_y {}
+dict for {net entry} $level_of {
+    lassign $entry level need
+    dict set track_y $net [expr {$band_base + $level * $band_pitch + ($need - 1) * $band_pitch / 2.0}]
+}
+
+# -----------------------------------------------------------------------------
+# Row B, drawn
+# -----------------------------------------------------------------------------
+
+set row_b_bottom [expr {$band_base + $levels * $band_pitch + 1.0}]
+set terminals $row_a_terminals
+set m5_terminals {}
+row_b
+
+# -----------------------------------------------------------------------------
+# Wires and tracks
+# -----------------------------------------------------------------------------
+
+set seen {}
+foreach t $terminals {
+    lassign $t net x y layer
+    set column [column_of $x]
+    if {[dict exists $seen $column]} { error "column $column used by $net and [dict get $seen $column]" }
+    dict set seen $column $net
+    set yt [dict get $track_y $net]
+    switch $layer {
+        m1 { stack_via1 $x $y; stack_via2 $x $y }
+        m2 { stack_via2 $x $y }
+    }
+    paint_box m3 [expr {$x - 0.17}] [expr {min($y, $yt) - 0.2}] [expr {$x + 0.17}] [expr {max($y, $yt) + 0.2}]
+    stack_via3 $x $yt
+}
+foreach t $m5_terminals {
+    lassign $t net x y start
+    set yt [dict get $track_y $net]
+    paint_box m5 [expr {$x - 0.8}] [expr {min($y, $yt) - 0.8}] [expr {$x + 0.8}] [expr {max($y, $yt) + 0.8}]
+    stack_via4 $x $yt
+    if {$start} { stack_via4 $x $y }
+}
+dict for {net entry} $level_of {
+    lassign [dict get $span $net] lo hi
+    set half [expr {[lindex $entry 1] == 2 ? 0.7 : 0.2}]
+    set margin [expr {[lindex $entry 1] == 2 ? 0.9 : 0.3}]
+    set yt [dict get $track_y $net]
+    paint_box m4 [expr {$lo - $margin}] [expr {$yt - $half}] [expr {$hi + $margin}] [expr {$yt + $half}]
+}
+
+# -----------------------------------------------------------------------------
+# Ports
+# -----------------------------------------------------------------------------
+
+set index 0
+foreach net $ports {
+    incr index
+    lassign [dict get $span $net] lo hi
+    set yt [dict get $track_y $net]
+    paint_box m4 [expr {$lo - 0.2}] [expr {$yt - 0.1}] [expr {$lo}] [expr {$yt + 0.1}]
+    label $net c metal4
+    port make $index
+}
+
+select top cell
+writeall force
+quit -noprompt
