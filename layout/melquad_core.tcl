@@ -219,7 +219,8 @@ proc mos {inst model w l nf cx cy nets columns dir} {
     set p [mos_pitch $l]
     place_device $inst $model [list w $w l $l nf $nf guard 1 viagb 100] $cx $cy
 
-    # gate straps, both sides when the generator alternates its contacts
+    # gate straps, both wired when the generator alternates its contacts, and
+    # the spare bottom one kept for its metal1 area
     set goff [expr {[string match p* $model] ? 0.205 : 0.16}]
     set interleaved [expr {$nf > 1 && $l < 0.26}]
     set first [expr {$cx - ($nf - 1) * $p / 2.0}]
@@ -234,6 +235,9 @@ proc mos {inst model w l nf cx cy nets columns dir} {
         set reach [expr {$dir > 0 ? max($last + 0.15, $xg2 + 0.16) : min($first - 0.15, $xg2 - 0.16)}]
         paint_box m1 $from [expr {$bottom - 0.115}] $reach [expr {$bottom + 0.115}]
         terminal $gnet $xg2 $bottom m1
+    } else {
+        set bottom [expr {$cy - $w / 2.0 - $goff - 0.115}]
+        paint_box m1 [expr {$first - 0.2}] [expr {$bottom - 0.115}] [expr {$last + 0.2}] [expr {$bottom + 0.115}]
     }
 
     # source and drain straps on metal2
