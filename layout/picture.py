@@ -36,11 +36,12 @@ def main(gds, png, width=1600, window=None):
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
     if window:
-        view.zoom_box(db.DBox(*window))
+        box = db.DBox(*window)
     else:
-        view.zoom_fit()
-    box = view.box()
+        box = view.cellview(index).layout().top_cell().dbbox().enlarged(2, 2)
     height = max(1, int(width * box.height() / box.width()))
+    view.resize(width, height)
+    view.zoom_box(box)
     view.save_image(png, width, height)
 
 
