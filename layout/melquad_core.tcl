@@ -337,9 +337,6 @@ drc off
 load melquad_core
 set m5_terminals {}
 
-# The band height is known only after the tracks are packed, so row B is
-# drawn last at the height that the tracks leave.
-
 # -----------------------------------------------------------------------------
 # Row A: resistor array, bank switches, conveyor nfets
 # -----------------------------------------------------------------------------
@@ -438,8 +435,8 @@ proc row_b {} {
     place_row $::conveyor_b B [expr {$edge + 1.0}] c
 }
 
-# Row B is first placed without drawing to learn its columns, then drawn
-# once the band height is known.
+# Row B sits above the band, whose height is known only once the tracks are
+# packed. It is placed once without drawing to learn its columns.
 set row_a_terminals $terminals
 set dry 1
 set row_b_bottom 0.0
@@ -456,13 +453,7 @@ proc both_stages {pattern} {
 }
 
 set span {}
-foreach t $terminals {
-    lassign $t net x
-    if {![dict exists $span $net]} { dict set span $net [list $x $x] }
-    lassign [dict get $span $net] lo hi
-    dict set span $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
-}
-foreach t $m5_terminals {
+foreach t [concat $terminals $m5_terminals] {
     lassign $t net x
     if {![dict exists $span $net]} { dict set span $net [list $x $x] }
     lassign [dict get $span $net] lo hi
