@@ -36,8 +36,3 @@ XMPCB ncas pb vdd vdd pfet_01v8 W=20 L=1 nf=2 ; 10 uA into the NMOS cascode bias
 XMNCB ncas ncas vss vss nfet_01v8 W=1.5 L=1 nf=1 ; cascode diode at about six times the cascode density
 XMNPB pcas nb vss vss nfet_01v8 W=2 L=1 nf=1 ; 10 uA out of the PMOS cascode bias
 XMPPB pcas pcas vdd vdd pfet_01v8 W=3 L=1 nf=1 ; cascode diode, puts the lvt sense diode just above its saturation voltage
-Cw_gn gn vss wire C=10f ; wire load estimate
-Cw_h h vss wire C=10f ; wire load estimate
-Cw_x x vss wire C=20f ; wire load estimate
-Cw_zp zp vss wire C=10f ; wire load estimate
-Cw_zn zn vss wire C=10f ; wire load estimate
