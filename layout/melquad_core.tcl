@@ -19,10 +19,10 @@
 # a letter added, and netgen merges the parallel units back. Nets in lower
 # case are the conveyor's own, the rest are the core's ports.
 set conveyor_b {
-    {MP1a  pfet_01v8_lvt 5    0.5 2  Y     tail  gn    tail}
-    {MP2a  pfet_01v8_lvt 5    0.5 2  XFB   tail  dn    tail}
-    {MP2b  pfet_01v8_lvt 5    0.5 2  XFB   tail  dn    tail}
-    {MP1b  pfet_01v8_lvt 5    0.5 2  Y     tail  gn    tail}
+    {MP1a  pfet_01v8_lvt 5    1   3  Y     tail  gn    tail}
+    {MP2a  pfet_01v8_lvt 5    1   3  XFB   tail  dn    tail}
+    {MP2b  pfet_01v8_lvt 5    1   3  XFB   tail  dn    tail}
+    {MP1b  pfet_01v8_lvt 5    1   3  Y     tail  gn    tail}
     {MPT   pfet_01v8     10   2   16 PB    VDD   tail  VDD}
     {MPG   pfet_01v8     10   1   4  PB    VDD   h     VDD}
     {MPZIa pfet_01v8_lvt 7.5  0.5 2  pd    VDD   ai    VDD}
@@ -31,32 +31,46 @@ set conveyor_b {
     {MPDb  pfet_01v8_lvt 7.5  0.5 2  pd    VDD   pds   VDD}
     {MPZPb pfet_01v8_lvt 7.5  0.5 2  pd    VDD   zpp   VDD}
     {MPZIb pfet_01v8_lvt 7.5  0.5 2  pd    VDD   ai    VDD}
-    {MPDC  pfet_01v8     7.5  1   8  pcas  pds   pd    VDD}
-    {MPZPC pfet_01v8     7.5  1   8  pcas  zpp   ZP    VDD}
-    {MPZIC pfet_01v8     7.5  1   8  pcas  ai    bic   VDD}
-    {MPZB  pfet_01v8     10   1   8  PB    VDD   zbp   VDD}
-    {MPZBC pfet_01v8     7.5  1   8  pcas  zbp   ZN    VDD}
+    {MPDC  pfet_01v8     10   1   20 pcas  pds   pd    VDD}
+    {MPZPC pfet_01v8     10   1   20 pcas  zpp   ZP    VDD}
+    {MPZIC pfet_01v8     10   1   20 pcas  ai    bic   VDD}
+    {MPSa  pfet_01v8     10   1   8  PB    VDD   sp    VDD}
+    {MPZBa pfet_01v8     10   1   8  PB    VDD   zbp   VDD}
+    {MPZBb pfet_01v8     10   1   8  PB    VDD   zbp   VDD}
+    {MPSb  pfet_01v8     10   1   8  PB    VDD   sp    VDD}
+    {MPSC  pfet_01v8     10   1   12 pcas  sp    s     VDD}
+    {MPZBC pfet_01v8     10   1   12 pcas  zbp   ZN    VDD}
     {MPCB  pfet_01v8     10   1   2  PB    VDD   ncas  VDD}
-    {MPPB  pfet_01v8     1.5  1   1  pcas  VDD   pcas  VDD}
-    {XCC   cap_mim_m3_1  10   10  1  hc    gn    -     -}
+    {MPPB  pfet_01v8     3    1   1  pcas  VDD   pcas  VDD}
+    {XCC   cap_mim_m3_1  13   13  1  hc    gn    -     -}
 }
 set conveyor_a {
-    {MN1   nfet_01v8_lvt 8    1   1  dn    VSS   dn    VSS}
-    {MN2   nfet_01v8_lvt 8    1   1  dn    VSS   gn    VSS}
-    {MNG   nfet_01v8_lvt 8    0.5 1  gn    VSS   h     VSS}
-    {XRC   res_high_po_0p35 0.35 3.5 1 h   hc    -     -}
+    {MN1a  nfet_01v8_lvt 10   1   6  dn    VSS   dn    VSS}
+    {MN2a  nfet_01v8_lvt 10   1   6  dn    VSS   gn    VSS}
+    {MN2b  nfet_01v8_lvt 10   1   6  dn    VSS   gn    VSS}
+    {MN1b  nfet_01v8_lvt 10   1   6  dn    VSS   dn    VSS}
+    {MNG   nfet_01v8_lvt 10   0.5 6  gn    VSS   h     VSS}
+    {XRC   res_high_po_0p35 0.35 5 1 h     hc    -     -}
     {MNF   nfet_01v8_lvt 5    0.5 8  h     X     pd    VSS}
-    {MNB   nfet_01v8     8    1   1  NB    VSS   xs    VSS}
-    {MNBC  nfet_01v8     8    1   4  ncas  xs    X     VSS}
-    {MNZP  nfet_01v8     8    1   1  NB    VSS   zpn   VSS}
-    {MNZPC nfet_01v8     8    1   4  ncas  zpn   ZP    VSS}
-    {MNZNa nfet_01v8     8    0.5 1  bic   VSS   znn   VSS}
+    {MNZPa nfet_01v8     8    1   2  s     VSS   zpn   VSS}
+    {MNDa  nfet_01v8     8    1   2  s     VSS   sdn   VSS}
+    {MNBa  nfet_01v8     8    1   2  s     VSS   xs    VSS}
+    {MNBb  nfet_01v8     8    1   2  s     VSS   xs    VSS}
+    {MNDb  nfet_01v8     8    1   2  s     VSS   sdn   VSS}
+    {MNZPb nfet_01v8     8    1   2  s     VSS   zpn   VSS}
+    {MNBC  nfet_01v8     8    1   6  ncas  xs    X     VSS}
+    {MNDC  nfet_01v8     8    1   6  ncas  sdn   s     VSS}
+    {MNZPC nfet_01v8     8    1   6  ncas  zpn   ZP    VSS}
+    {MNZNa nfet_01v8     8    0.5 2  bic   VSS   znn   VSS}
     {MNZIDa nfet_01v8    8    0.5 1  bic   VSS   bi    VSS}
+    {MNSSa nfet_01v8     8    0.5 1  bic   VSS   ssn   VSS}
+    {MNSSb nfet_01v8     8    0.5 1  bic   VSS   ssn   VSS}
     {MNZIDb nfet_01v8    8    0.5 1  bic   VSS   bi    VSS}
-    {MNZNb nfet_01v8     8    0.5 1  bic   VSS   znn   VSS}
-    {MNZIDC nfet_01v8    8    1   4  ncas  bi    bic   VSS}
-    {MNZNC nfet_01v8     8    1   4  ncas  znn   ZN    VSS}
-    {MNCB  nfet_01v8     1.6  1.5 1  ncas  VSS   ncas  VSS}
+    {MNZNb nfet_01v8     8    0.5 2  bic   VSS   znn   VSS}
+    {MNZIDC nfet_01v8    8    1   6  ncas  bi    bic   VSS}
+    {MNSSC nfet_01v8     8    1   6  ncas  ssn   s     VSS}
+    {MNZNC nfet_01v8     8    1   12 ncas  znn   ZN    VSS}
+    {MNCB  nfet_01v8     1.5  1   1  ncas  VSS   ncas  VSS}
     {MNPB  nfet_01v8     2    1   1  NB    VSS   pcas  VSS}
 }
 
@@ -101,8 +115,8 @@ set track_order {
     b?_lo1 b?_lo2 b?_lo3 b?_lo4 b?_lo5 b?_lo6 b?_lo7 b?_lo8
     b?_lo9 b?_lo10 b?_lo11 b?_lo12 b?_lo13 b?_lo14 b?_lo15
     b?_shi b?_slo b?_rh b?_rh_n x? vcm range_hi
-    c?_xs c?_zpn c?_znn c?_bi c?_dn c?_gn c?_h c?_pd c?_ncas
-    zp? zn? c?_zpp c?_ai c?_bic c?_pds c?_zbp c?_pcas c?_tail
+    c?_xs c?_zpn c?_sdn c?_ssn c?_s c?_znn c?_bi c?_dn c?_gn c?_h c?_pd c?_ncas
+    zp? zn? c?_zpp c?_sp c?_ai c?_bic c?_pds c?_zbp c?_pcas c?_tail
     y? xfb? pb nb vss vdd c?_hc node_i node_q
 }
 set wide_nets {node_i node_q c1_hc c2_hc}
