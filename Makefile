@@ -14,7 +14,7 @@ JOBS     ?= $(shell nproc)
 CROSSING := ff_lowsupply,ss_cold_low_rc,ff_high_rc,ss_hot
 BENCHES  := osc_1m osc_4m range_switch ccii_port ccii_loop cm_rail_loop bias_start
 
-.PHONY: all schematics netlists layout picture bench tests signoff signoff-core check ci crossings mismatch200 clean
+.PHONY: all schematics netlists layout picture bench tests signoff signoff-core check ci crossings mismatch200 schematic clean
 
 all: netlists
 
@@ -95,6 +95,18 @@ mismatch200: netlists layout
 	signoff sim $(CONFIG) osc_4m osc_1m --corner tt --samples 200 \
 	    -j $(JOBS) --out build/signoff/mismatch200 \
 	    > build/mismatch200.log 2>&1; status=$$?; cat build/mismatch200.log; exit $$status
+
+# The same configuration with the core's layout key left out, so that every
+# bench simulates the schematic core; used for the schematic column of the
+# README's results, outside CI.
+build/melquad_schematic.toml: $(CONFIG)
+	@mkdir -p build
+	awk '/^\[\[cell\]\]/ {skip = 1} skip && /^$$/ {skip = 0; next} !skip' $< > $@
+
+schematic: netlists build/melquad_schematic.toml
+	signoff sim build/melquad_schematic.toml $(BENCHES) --corner tt,slow_cold,fast_hot \
+	    --samples 0 -j $(JOBS) --out build/signoff/schematic \
+	    > build/schematic.log 2>&1; status=$$?; cat build/schematic.log; exit $$status
 
 clean:
 	rm -rf build

@@ -35,10 +35,15 @@ xcore y1 x1 x1 zp1 zn1 y2 x2 x2 zp2 zn2 node_i node_q vcm range_hi pb nb vdd_cor
 + melquad_core
 
 * Y inputs, each from its own source so that one stage carries the stimulus
-Vy1     y1_src   0         dc 0.6 ac 0
+Vy1     y1_dc    0         dc 0.6 ac 0
+Vst1    y1_src   y1_dc     pwl(0 0 100n 0 101n 20m)
 Ry1     y1       y1_src    1k
-Vy2     y2_src   0         dc 0.6 ac 0
+Vy2     y2_dc    0         dc 0.6 ac 0
+Vst2    y2_src   y2_dc     pwl(0 0 100n 0 101n 20m)
 Ry2     y2       y2_src    1k
+
+* The step sources are zero in every analysis but the transient, where they
+* step both Y inputs by 20 mV so that a stage that rings shows it.
 
 * Z outputs held at the test voltage, the sources read the Z currents
 Vzp1    zp1      0         dc 0.6 ac 0
@@ -62,7 +67,7 @@ XRlo    draw_src lo_end    vss sky130_fd_pr__res_high_po_2p85 L=347.2 mult=1
 
 .control
 set num_threads=1
-save y1 y2 vcm vdd i(vmeter) i(vcm) i(vzp1) i(vzn1) i(vzp2) i(vzn2) i(vhi) i(vlo)
+save y1 y2 x1 x2 vcm vdd i(vmeter) i(vcm) i(vzp1) i(vzn1) i(vzp2) i(vzn2) i(vhi) i(vlo)
 save xcore.xconv1.tail xcore.xconv1.pds xcore.xconv1.zpp xcore.xconv1.zbp
 save xcore.xconv2.tail xcore.xconv2.pds xcore.xconv2.zpp xcore.xconv2.zbp
 
@@ -89,6 +94,7 @@ let izp_dc_ua    = 0
 let izn_dc_ua    = 0
 let tail_vsd_v   = 1e9
 let supply_ua    = 0
+let ring_mv      = 0
 
 * -----------------------------------------------------------------------------
 * Sweep range, stage, Y and Z
@@ -253,6 +259,38 @@ foreach range 1 0
 end
 
 * -----------------------------------------------------------------------------
+* Ringing: a 20 mV step on both Y inputs in each range at Y = Z = 0.4 V to
+* 0.8 V. A small-signal break of the follower loop leaves the loops inside the
+* stage closed, so a stage that oscillates is caught here, as the swing of X
+* that is left 0.9 us to 1.4 us after the step.
+* -----------------------------------------------------------------------------
+
+foreach range 1 0
+  if $range = 1
+    alter vrange dc = const.supply
+  else
+    alter vrange dc = 0
+  end
+  foreach vy 0.4 0.6 0.8
+    alter vy1 dc = $vy
+    alter vy2 dc = $vy
+    alter vzp1 dc = $vy
+    alter vzn1 dc = $vy
+    alter vzp2 dc = $vy
+    alter vzn2 dc = $vy
+    tran 0.2n 1.5u 0 0.2n
+    meas tran x1_hi max v(x1) from=1u to=1.5u
+    meas tran x1_lo min v(x1) from=1u to=1.5u
+    meas tran x2_hi max v(x2) from=1u to=1.5u
+    meas tran x2_lo min v(x2) from=1u to=1.5u
+    let ring = 500 * max(x1_hi - x1_lo, x2_hi - x2_lo)
+    if ring > const.ring_mv
+      let const.ring_mv = ring
+    end
+  end
+end
+
+* -----------------------------------------------------------------------------
 * Figures
 * -----------------------------------------------------------------------------
 
@@ -271,7 +309,7 @@ if failed = 0
   print pole_mhz pole_zp_mhz pole_zn_mhz
   print gain_zp gain_zn izp_dc_ua izn_dc_ua
   print zout_mohm zout_zp_mohm zout_zn_mohm
-  print tail_vsd_v supply_ua
+  print tail_vsd_v supply_ua ring_mv
 end
 .endc
 

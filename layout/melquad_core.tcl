@@ -31,13 +31,13 @@ set conveyor_b {
     {MPDb  pfet_01v8_lvt 7.5  0.5 2  pd    VDD   pds   VDD}
     {MPZPb pfet_01v8_lvt 7.5  0.5 2  pd    VDD   zpp   VDD}
     {MPZIb pfet_01v8_lvt 7.5  0.5 2  pd    VDD   ai    VDD}
-    {MPDC  pfet_01v8     10   1   20 pcas  pds   pd    VDD}
-    {MPZPC pfet_01v8     10   1   20 pcas  zpp   ZP    VDD}
-    {MPZIC pfet_01v8     10   1   20 pcas  ai    bic   VDD}
-    {MPSa  pfet_01v8     10   1   8  PB    VDD   sp    VDD}
-    {MPZBa pfet_01v8     10   1   8  PB    VDD   zbp   VDD}
-    {MPZBb pfet_01v8     10   1   8  PB    VDD   zbp   VDD}
-    {MPSb  pfet_01v8     10   1   8  PB    VDD   sp    VDD}
+    {MPDC  pfet_01v8     7.5  1   8  pcas  pds   pd    VDD}
+    {MPZPC pfet_01v8     7.5  1   8  pcas  zpp   ZP    VDD}
+    {MPZIC pfet_01v8     7.5  1   8  pcas  ai    bic   VDD}
+    {MPSa  pfet_01v8     10   1   6  PB    VDD   sp    VDD}
+    {MPZBa pfet_01v8     10   1   6  PB    VDD   zbp   VDD}
+    {MPZBb pfet_01v8     10   1   6  PB    VDD   zbp   VDD}
+    {MPSb  pfet_01v8     10   1   6  PB    VDD   sp    VDD}
     {MPSC  pfet_01v8     10   1   12 pcas  sp    s     VDD}
     {MPZBC pfet_01v8     10   1   12 pcas  zbp   ZN    VDD}
     {MPCB  pfet_01v8     10   1   2  PB    VDD   ncas  VDD}
@@ -61,12 +61,12 @@ set conveyor_a {
     {MNBC  nfet_01v8     8    1   6  ncas  xs    X     VSS}
     {MNDC  nfet_01v8     8    1   6  ncas  sdn   s     VSS}
     {MNZPC nfet_01v8     8    1   6  ncas  zpn   ZP    VSS}
-    {MNZNa nfet_01v8     8    0.5 2  bic   VSS   znn   VSS}
+    {MNZNa nfet_01v8     6    0.5 2  bic   VSS   znn   VSS}
     {MNZIDa nfet_01v8    8    0.5 1  bic   VSS   bi    VSS}
-    {MNSSa nfet_01v8     8    0.5 1  bic   VSS   ssn   VSS}
-    {MNSSb nfet_01v8     8    0.5 1  bic   VSS   ssn   VSS}
+    {MNSSa nfet_01v8     4    0.5 1  bic   VSS   ssn   VSS}
+    {MNSSb nfet_01v8     4    0.5 1  bic   VSS   ssn   VSS}
     {MNZIDb nfet_01v8    8    0.5 1  bic   VSS   bi    VSS}
-    {MNZNb nfet_01v8     8    0.5 2  bic   VSS   znn   VSS}
+    {MNZNb nfet_01v8     6    0.5 2  bic   VSS   znn   VSS}
     {MNZIDC nfet_01v8    8    1   6  ncas  bi    bic   VSS}
     {MNSSC nfet_01v8     8    1   6  ncas  ssn   s     VSS}
     {MNZNC nfet_01v8     8    1   12 ncas  znn   ZN    VSS}
@@ -98,7 +98,7 @@ set segment_pitch 4.2
 
 # Integrating capacitor quarters, top row first (stage 1 = A, stage 2 = B).
 set mim_rows {{A B B A} {B A A B}}
-set mim_size 21
+set mim_size 20.4
 set mim_pitch_x 24.5
 set mim_pitch_y 24
 
