@@ -61,12 +61,12 @@ set conveyor_a {
     {MNBC  nfet_01v8     8    1   6  ncas  xs    X     VSS}
     {MNDC  nfet_01v8     8    1   6  ncas  sdn   s     VSS}
     {MNZPC nfet_01v8     8    1   6  ncas  zpn   ZP    VSS}
-    {MNZNa nfet_01v8     6    0.5 2  bic   VSS   znn   VSS}
+    {MNZNa nfet_01v8     5.9  0.5 2  bic   VSS   znn   VSS}
     {MNZIDa nfet_01v8    8    0.5 1  bic   VSS   bi    VSS}
     {MNSSa nfet_01v8     4    0.5 1  bic   VSS   ssn   VSS}
     {MNSSb nfet_01v8     4    0.5 1  bic   VSS   ssn   VSS}
     {MNZIDb nfet_01v8    8    0.5 1  bic   VSS   bi    VSS}
-    {MNZNb nfet_01v8     6    0.5 2  bic   VSS   znn   VSS}
+    {MNZNb nfet_01v8     5.9  0.5 2  bic   VSS   znn   VSS}
     {MNZIDC nfet_01v8    8    1   6  ncas  bi    bic   VSS}
     {MNSSC nfet_01v8     8    1   6  ncas  ssn   s     VSS}
     {MNZNC nfet_01v8     8    1   12 ncas  znn   ZN    VSS}

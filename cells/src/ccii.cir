@@ -28,7 +28,7 @@ XMNDC s ncas sdn vss nfet_01v8 W=48 L=1 nf=6 ; wide-swing cascode, gives MND the
 XMND sdn s vss vss nfet_01v8 W=32 L=1 nf=4 ; sink drive diode, carries the rest
 XMNZP zpn s vss vss nfet_01v8 W=32 L=1 nf=4 ; Z+ copy of the sink
 XMNZPC zp ncas zpn vss nfet_01v8 W=48 L=1 nf=6 ; cascode, matched to MNBC
-XMNZN znn bic vss vss nfet_01v8 W=24 L=0.5 nf=4 ; Z- sink of 1.5 times the follower current, so Z- = 60 uA - 1.5 I_F = -Ix
+XMNZN znn bic vss vss nfet_01v8 W=23.6 L=0.5 nf=4 ; Z- sink of 1.5 times the follower current, so Z- = 60 uA - 1.5 I_F = -Ix; 1.7% under 1.5 times MNZID, which removes the 1 uA that Z- sank at tt with no mismatch
 XMNZNC zn ncas znn vss nfet_01v8 W=96 L=1 nf=12 ; cascode
 XMPZB zbp pb vdd vdd pfet_01v8 W=120 L=1 nf=12 ; returns the 60 uA of MPS to Z-, matched to MPS
 XMPZBC zn pcas zbp vdd pfet_01v8 W=120 L=1 nf=12 ; cascode, matched to MPSC
