@@ -101,7 +101,7 @@ mismatch200: netlists layout
 # README's results, outside CI.
 build/melquad_schematic.toml: $(CONFIG)
 	@mkdir -p build
-	awk '/^\[\[cell\]\]/ {skip = 1} skip && /^$$/ {skip = 0; next} !skip' $< > $@
+	awk '/^\[\[cell\]\]/ {skip = 1} skip && /^$$/ {skip = 0; next} /^mag_path/ {next} !skip' $< > $@
 
 schematic: netlists build/melquad_schematic.toml
 	signoff sim build/melquad_schematic.toml $(BENCHES) --corner tt,slow_cold,fast_hot \

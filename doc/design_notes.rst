@@ -76,11 +76,141 @@ unless a corner is named.
      - The loss tail is 3:1 with the ctrl diode. The 4 MHz range now
        settles at 185 mV with 0.41% THD.
 
-2 Deviations from the plan
+2 Failures met while closing corners and drawing the core
+---------------------------------------------------------
+
+Each failure below was met while the corners were closed and the core was
+drawn. A figure names its run: "schematic" is ``make schematic`` (every bench
+on the schematic core), "extracted" is ``signoff sim signoff/melquad.toml``
+on the extracted core, one bench at one corner, and "standalone" is a
+transient of one conveyor on a 10 kOhm load with a 20 mV step on Y, run
+outside the project's benches at the three corners and Y = 0.4 V, 0.6 V and
+0.8 V.
+
+.. list-table:: Failures met while closing corners, with cause and fix
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The Z outputs carried a systematic offset of 1.5 uA (tt) and
+       3.5 uA (fast_hot), which put node I up to 123 mV off the rail in
+       the 1 MHz range, and THD of I reached 3.1%.
+     - The class-A follower carried 40 uA plus Ix, and Z removed the
+       40 uA with a separate sink biased apart from the follower.
+     - A push-pull X stage whose sink is driven from the follower current,
+       with Z copying both halves (below).
+   * - Push-pull, first attempt: the sink's gate was driven from the
+       first gain stage. The sink took about 9% of Ix, and the pole read
+       98, 48 and 53 MHz (tt, slow_cold, fast_hot, schematic).
+     - The sink had no defined share of the current, and the extra gate
+       load slowed the follower loop.
+     - Dropped for the antiphase drive.
+   * - Push-pull, second attempt: a full copy of the follower current was
+       taken out of the sink drive node, so that the sink carried twice
+       the quiescent current less the follower's. ccii_port and ccii_loop
+       read well, but every stage rang at 110 MHz to 128 MHz: on the
+       extracted core the envelope ripple read 1.6% at tt, the 4 MHz
+       envelope never settled at slow_cold, and bias_start read a probe
+       current swinging from 7 uA to 15 uA, so that its start time read
+       14 us. The schematic rang too (standalone: up to 70 mV at X).
+     - Two loops that breaking the follower loop leaves closed. The sink
+       drive path (follower, sense diode, Z- mirror, sink drive diode,
+       sink, X) closes a loop of gain near one through X. The W = 200 um
+       sense cascodes load the cascoded sense diode so that it peaks: with
+       the sink loop removed the stage still rang at Y = 0.4 V at
+       slow_cold.
+     - Third attempt: the sink drive takes half the follower current, so
+       the inner loop gain is near one half; the sink is fed 60 uA and
+       Z- is 60 uA less 1.5 times the follower current; the sense
+       cascodes are back to W = 60 um. The standalone transient settles
+       at all nine cases, and ccii_port now steps both Y inputs and
+       prints ring_mv (row conveyor_ring), 5e-05 mV at tt extracted.
+   * - At the bottom of the swing at fast_hot, Rx read -264 Ohm and
+       -1303 Ohm and the Z gain 1.012 at Y = 0.4 V (first circuit).
+     - Vds less Vdsat of each device at Y = 0.4 V and 0.8 V showed the
+       bottom NMOS devices in triode at every corner (-14 mV to -54 mV),
+       because the shared cascode diode ran at twice their density; the
+       sense cascode in triode at fast_hot (-64 mV); the input pair at the
+       edge of triode at fast_hot, since its Vsd less Vdsat is about
+       Y + |Vth_p| - Vgs_n.
+     - Each NMOS group biased at its own density, the cascode diode at
+       about six times the cascode density; the input pair at L = 1 um with
+       a low-density NMOS load; the PMOS cascode diode resized so that the
+       lvt sense diode sits just above saturation. rx_switch_1m at
+       fast_hot now reads 226 Ohm (extracted).
+   * - A smaller Miller capacitor (11 um square) left 29 deg of phase
+       margin at fast_hot; 14 um lowered the pole to 104 MHz to 118 MHz
+       (schematic, second attempt).
+     - The follower loop's crossover sets the conveyor's pole.
+     - 13 um square, with a 5 um nulling resistor. ccii_loop reads 56 deg
+       (fast_hot) to 59 deg (extracted).
+   * - The amplitude followed mobility: 150 mV (slow_cold) to 222 mV
+       (fast_hot).
+     - A setpoint current into a square-law sensor gives an amplitude
+       that goes as the square root of the current over beta.
+     - Each rectifier is compared with a replica held at a voltage step
+       taken from the rail by a resistor divider, lifted to the
+       rectifier's input level by matched lvt followers. The amplitude now
+       reads 141 mV to 148 mV at out_i at the three corners (extracted).
+   * - With a 2:9 step the amplitude was 163 mV and thd_1m 1.13% at
+       slow_cold.
+     - Distortion grows with the node swing.
+     - A 1:5 step, near 148 mV at out_i.
+   * - The amplitude crept for 65 us after enable at fast_hot.
+     - The loop filter's zero at 1e5 rad/s bounded the slowest root however
+       much current the start gear added.
+     - The gear also shorts 600 kOhm of the 800 kOhm series resistor and
+       runs the OTA at 3 uA against 0.6 uA; the filter is 9 pF and the
+       gear timer 2.6 pF. The envelope error 30 us after enable reads
+       under 0.7% (extracted).
+   * - Samples of the 4 MHz range held near 400 mV under mismatch.
+     - A start that overshoots far enough leaves the loss tail without
+       headroom and the OTA at its rail, so the loss cannot grow.
+     - The beta-independent setpoint and the presets near each corner's
+       operating point keep the start below that point, and rows
+       mismatch_amplitude_i_4m and _q_4m hold every sample. On the
+       schematic core, whose nodes lack the 0.2 pF of drawn wiring, the
+       4 MHz range still latches at 240 mV at tt; a loss tail of 4:1 in
+       place of 3:1 settles it at 152 mV there, but was not taken, since
+       it is not run on the extracted core yet.
+   * - The frequency of the extracted core read 0.940 MHz and 3.805 MHz
+       at tt.
+     - About 0.2 pF of drawn wiring on each node, mostly where the node
+       runs over the MIM array.
+     - The MIM quarters shrink from 21 um to 20.4 um square: 1.003 MHz
+       and 4.092 MHz at tt (extracted).
+   * - With the half-copy stage, Z- sank about 1 uA at tt with no
+       mismatch, so node I sat 38 mV under the rail in the 1 MHz range and
+       thd_1m read 1.12% at fast_hot (extracted).
+     - Drain-voltage differences between the Z- sink and the sense
+       mirror's input at L = 0.5 um.
+     - The Z- sink is trimmed 1.7% narrower. Node I then sits 5 mV under
+       the rail at fast_hot and thd_1m reads 0.80% there (extracted).
+   * - thd_1m is 0.93% at slow_cold (extracted), close to its limit, and
+       the second harmonic dominates.
+     - In the 1 MHz range the node impedance of the capacitor is about
+       45 kOhm, so a Z output resistance of 0.5 MOhm to 1.5 MOhm that
+       varies over the swing distorts the tone; Zout is under its 5 MOhm
+       (conveyor_zout, open).
+     - Open with conveyor_zout.
+   * - The conveyor pole reads 100.8 MHz at slow_cold on the extracted
+       core, against 115 MHz.
+     - The Z+ path's pole follows the closed follower loop (crossover
+       38 MHz at slow_cold). Three attempts, run with the ccii_port deck on
+       the schematic core (net names of the schematic), which reads 63 MHz
+       there today: sink drive devices at L = 0.5 um, no change (63 MHz);
+       60 uA of follower current, 11 MHz, since the sink drive lost its
+       headroom; the same with an 11.5 um Miller capacitor, 13 MHz. The
+       W = 200 um sense cascodes read 143 MHz but rang (above).
+     - Open (conveyor_pole at slow_cold).
+
+3 Deviations from the plan
 --------------------------
 
-The first circuit departs from the plan in three places. Each stays open
-until the corners are closed.
+The circuit departs from the plan in two places, each kept open in
+signoff/pending.
 
 .. list-table:: Deviations from the plan
    :header-rows: 1
@@ -88,17 +218,18 @@ until the corners are closed.
 
    * - Deviation
      - Reason and effect
-   * - Class-A X stage
-     - A push-pull X stage does not fit in 1.71 V. The follower sinks only
-       its bias current, which is ample for the 10 kOhm bank.
    * - lvt sense mirrors
      - Plain pfets have no headroom at the slow corner. The imbalance
-       budget assumed no lvt devices in mirrors, and
-       mismatch_imbalance_4m is open at 5.39%.
-   * - Z output resistance of 0.77 MOhm
+       budget assumed no lvt devices in mirrors; mismatch_imbalance_4m is
+       met at 3.32% at 3 sigma of 20 samples (extracted), short of the 2%
+       aimed at.
+   * - Z output resistance of 0.50 MOhm to 1.52 MOhm (extracted)
      - Below the 5 MOhm of the specification (conveyor_zout, pending).
 
-3 Measurement
+The X stage is now push-pull, as the specification asks; the class-A
+follower of the first circuit is gone.
+
+4 Measurement
 -------------
 
 The phase error is reported as the measured angle between I and Q less

@@ -145,3 +145,99 @@ The second review found the following faults.
        the other closed and the rail loaded, and prints the smaller margin.
      - cm_rail_phase_margin, 59.2 deg worst. The local loop reads 59.2 deg
        and the servo 87.0 deg at their worst corners.
+
+The review of the first circuit, made from its clean-clone CI run and from
+the same benches at four crossing corners, found the following faults. The
+results column names its run: "extracted" is ``signoff run
+signoff/melquad.toml --only spec`` of 2026-12-25 with the drawn core
+extracted in every bench, at the revision that carries this table.
+
+.. list-table:: Review of the first circuit
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its result
+   * - R16
+     - The class-A follower carried 40 uA plus Ix and Z removed the 40 uA
+       with a separate sink, a systematic Z offset of 1.5 uA (tt) and
+       3.5 uA (fast_hot) that put node I near 0.96 V at its peak, with
+       3.1% THD.
+     - serious
+     - A push-pull X stage: the sink is driven in antiphase from half the
+       follower current (a full copy rang at 110 MHz to 128 MHz), and Z+
+       copies both the follower and the sink, Z- is the sink drive's
+       current less 1.5 copies of the follower's. The Z- sink is trimmed
+       1.7% for the drain-voltage error that was left.
+     - ccii_port, osc_1m, extracted: Z offsets 0.21 uA to 0.42 uA at
+       slow_cold; node offsets 5 mV to 24 mV at fast_hot in the 1 MHz
+       range; thd_1m 0.93% worst (slow_cold, met). conveyor_ring reads
+       5e-05 mV.
+   * - R17
+     - At fast_hot and Y = 0.4 V, Rx read -264 Ohm and -1303 Ohm, the Z
+       gain 1.012 with 3.3 deg to 3.7 deg of lag; the pole 32 MHz at ff
+       with high R and C; Zout 0.27 MOhm to 1.1 MOhm against 5 MOhm; and
+       ccii_loop broke the loop at Y = 0.6 V only.
+     - serious
+     - Vds less Vdsat printed for every device (doc/design_notes.rst):
+       each NMOS group at its own density, the input pair at L = 1 um on a
+       low-density load, the PMOS cascode diode resized. ccii_loop breaks
+       the loop at 0.4 V, 0.6 V and 0.8 V on both banks.
+     - ccii_port, ccii_loop, extracted: rx_switch_1m 226 Ohm and
+       rx_switch_4m 100 Ohm at fast_hot (met), phase margin 56.1 deg
+       worst (met). conveyor_pole 100.8 MHz at slow_cold and
+       conveyor_zout 0.50 MOhm stay open.
+   * - R18
+     - The amplitude followed mobility, 150 mV to 222 mV.
+     - serious
+     - Each rectifier is compared with a replica held at a step taken as
+       a resistor ratio of the rail, applied at the rectifier's input
+       level.
+     - osc_1m, osc_4m, extracted: 142 mV to 149 mV at out_i at the three
+       corners (met).
+   * - R19
+     - A slow tail of the amplitude loop near 16 us: range_switch gave no
+       ratio at slow_cold and fast_hot.
+     - serious
+     - The start gear also shorts most of the filter's series resistor;
+       the filter capacitor is 9 pF; range_switch switches at 60 us and
+       runs to 110 us; the envelope error 30 us after enable and after the
+       switch is printed.
+     - osc_1m, osc_4m, range_switch, extracted: settle 10.0 us worst,
+       error 30 us after enable under 0.7%, range_ratio 4.065 to 4.078 at
+       the three corners (met).
+   * - R20
+     - Under mismatch, samples of the 4 MHz range ran near 400 mV, and no
+       row judged them.
+     - serious
+     - Rows mismatch_amplitude_i_4m and _q_4m. The loss was found to
+       latch when a start overshoots far enough to leave the loss tail
+       without headroom; the beta-independent setpoint and the presets
+       keep the start below that.
+     - osc_4m, 20 samples, extracted: 132.3 mV to 161.2 mV (met). On the
+       schematic core the 4 MHz range still latches at tt (291 mV), kept
+       in the design notes.
+   * - R21
+     - Imbalance +1.5% at tt with no mismatch, 5.39% at 3 sigma.
+     - serious
+     - The push-pull stage removes the Z+ against Z- difference in
+       standing current, and the Z- trim the rest of it.
+     - osc_4m, extracted: +0.28% at tt with no mismatch;
+       mismatch_imbalance_4m 3.32% at 3 sigma of 20 samples (met, short
+       of the 2% aimed at).
+   * - R22
+     - Each node's DC offset is the other stage's Z offset current times
+       its resistor, up to 162 mV in the 1 MHz range under mismatch.
+     - serious
+     - The push-pull stage removes the systematic part. The offset servo
+       is not built yet.
+     - mismatch_amplitude_i_1m and _q_1m, 20 samples, extracted: 130.8 mV
+       to 161.1 mV, every sample (met). But the node offsets of those
+       samples, read from each sample's run, reach -131 mV to +175 mV in
+       the 1 MHz range (-33 mV to +43 mV in the 4 MHz range), so node
+       amplitude plus offset exceeds the 0.2 V budget, and THD of I
+       reaches 1.28% in one sample (THD is judged at the corners only).
+       Open (signoff/pending, z_offset_servo).

@@ -2,7 +2,7 @@
 
 Melquad is a transistor-level quadrature sine source on SKY130. It gives I and Q tones at 1 MHz or 4 MHz, selected by a pin, for the calibration of I/Q imbalance in a low-IF receiver. It is a two-CCII quadrature oscillator: two lossless integrators in a loop with one inversion, each a conveyor driving a switched resistor bank and integrating its Z current on a MIM capacitor. A signed loss transconductance, applied equally on node I and node Q, sets the amplitude. Because the loss leads both nodes by the same angle, the conveyors' common excess phase cancels and only the difference between the two stages appears as quadrature error.
 
-The circuit is a first cut. Every analog block is transistors, and the main-function rows are met at the typical corner on the schematic. The core is not drawn yet, and the squarer, sequencer and Python model are still to come.
+Every analog block is transistors. The core (both conveyors, both resistor banks and both integrating capacitors) is drawn in Magic as one common-centroid leaf, and every bench of the whole circuit simulates its extracted netlist. Two conveyor rows are still open (section 3). The squarer, the sequencer and the Python model are still to come.
 
 ## 1 Block diagram
 
@@ -45,51 +45,62 @@ The ready and clk_i pins come with the sequencer and squarer, which are not buil
 
 ## 3 Results
 
-The table gives the worst figure over the three corners (tt, slow_cold, fast_hot) unless a corner is named. Every figure is from the schematic netlists with estimated wire loads, not from an extracted layout, and is taken from the spec table of the clean-clone CI run (`.ci/run`, which calls `signoff run signoff/melquad.toml`) of 2026-12-24 at the revision that adds this table. Mismatch rows use 20 fixed-seed samples at tt.
+The extracted column is the worst figure over the three corners (tt, slow_cold, fast_hot) unless a corner is named, from the spec table of `signoff run signoff/melquad.toml --only spec` of 2026-12-25 on the revision that carries this table, with the drawn core extracted (Magic, capacitance only) in every bench; the conveyor rows on the core alone come from `signoff run signoff/melquad_core.toml` of the same day. Mismatch rows use 20 fixed-seed samples at tt. The schematic column is from `make schematic` (every bench on the schematic core, same day), except the conveyor port rows: `signoff sim` rewrites the port bench's internal net names to their extracted form even with the layout key left out, so those schematic figures come from the same deck with the schematic's net names, run by ngspice outside the sign-off. The full clean-clone CI run of the same revision is recorded in the closing note of this work.
 
-| Row | Limit | Figure | Status |
-|---|---|---|---|
-| frequency_1m_typical | 0.95 to 1.05 MHz | 1.014 MHz | met |
-| frequency_4m_typical | 3.8 to 4.2 MHz | 4.063 MHz | met |
-| frequency_1m | 0.7 to 1.4 MHz | 0.816 to 1.311 MHz | met |
-| frequency_4m | 2.8 to 5.6 MHz | 3.264 to 5.137 MHz | met |
-| phase_error_1m | within 3 deg | -0.46 deg | met |
-| phase_error_4m | within 3 deg | 0.66 deg (fast_hot) | met |
-| phase_error_4m_typical (goal) | within 1.5 deg | 0.52 deg | met on the schematic |
-| mismatch_phase_4m | within 3 deg, 3 sigma | 1.39 deg | met |
-| mismatch_imbalance_4m | within 4%, 3 sigma | 5.39% | open |
-| range_ratio | 3.84 to 4.16 | 4.005 (tt), no value at slow_cold and fast_hot | open |
-| thd_1m | 1% | 0.41% tt, 3.13% fast_hot | open |
-| thd_4m | 1% | 0.41% tt, 1.93% fast_hot | open |
-| settle_1m, settle_4m | 40 us | 7.6 us, 22.1 us | met |
-| amplitude_i_1m, amplitude_q_1m | 120 to 200 mV | 184 and 182 mV tt, 219 mV fast_hot | open |
-| amplitude_i_4m, amplitude_q_4m | 120 to 200 mV | 185 and 182 mV tt, 220 mV fast_hot | open |
-| amplitude_loop_1m, amplitude_loop_4m | 2% | 0.04%, 0.36% | met |
-| power_1m, power_4m | 4 mW at tt | 1.98 mW | met |
-| conveyor_pole | 115 MHz | 135 MHz tt, 61 MHz fast_hot | open |
-| conveyor_zout | 5 MOhm | 0.27 MOhm | open |
-| rx_switch_1m | 300 Ohm | 96 Ohm tt, -1303 Ohm fast_hot | open |
-| rx_switch_4m | 300 Ohm | 94 Ohm slow_cold, -264 Ohm fast_hot | met, but the negative reading at fast_hot is not understood yet |
-| conveyor_phase_margin | 45 deg | 66.4 deg | met |
-| cm_rail_phase_margin | 45 deg | 59.2 deg | met |
-| bias_startup | 2 us | 0.064 us | met |
-| mismatch_amplitude_i_1m, _q_1m (project rows) | 120 to 200 mV, every sample | 145 to 223 mV | open |
+| Row | Limit | Schematic | Extracted | Status |
+|---|---|---|---|---|
+| frequency_1m_typical | 0.95 to 1.05 MHz | 1.058 MHz | 0.994 MHz | met |
+| frequency_4m_typical | 3.8 to 4.2 MHz | 4.266 MHz | 4.057 MHz | met |
+| frequency_1m | 0.7 to 1.4 MHz | 0.849 to 1.353 MHz | 0.803 to 1.262 MHz | met |
+| frequency_4m | 2.8 to 5.6 MHz | no value at slow_cold (clipped), 5.461 MHz fast_hot | 3.266 to 5.152 MHz | met |
+| phase_error_1m | within 3 deg | -0.30 deg | -0.75 deg (slow_cold) | met |
+| phase_error_4m | within 3 deg | 1.14 deg (fast_hot), no value at slow_cold | 0.42 deg (fast_hot) | met |
+| phase_error_4m_typical (goal) | within 1.5 deg | 0.98 deg | 0.29 deg | met |
+| mismatch_phase_4m | within 3 deg, 3 sigma | not run | 0.72 deg | met |
+| mismatch_imbalance_4m | within 4%, 3 sigma | not run | 3.32% | met |
+| range_ratio | 3.84 to 4.16 | 4.028 to 4.029, no value at slow_cold | 4.065 to 4.078 | met |
+| thd_1m | 1% | 0.75% | 0.93% (slow_cold) | met |
+| thd_4m | 1% | 1.19% tt (latched, below) | 0.22% | met |
+| settle_1m, settle_4m | 40 us | 9.1 us, 8.4 us | 10.0 us, 9.2 us | met |
+| amplitude_i_1m, amplitude_q_1m | 120 to 200 mV | 142 to 149 mV | 142 to 148 mV | met |
+| amplitude_i_4m, amplitude_q_4m | 120 to 200 mV | 291 mV at tt (latched), 146 to 148 mV fast_hot | 144 to 149 mV | met |
+| amplitude_loop_1m, amplitude_loop_4m | 2% | 0.02%, 0.04% | 0.02%, 0.02% | met |
+| power_1m, power_4m | 4 mW at tt | 2.33 mW | 2.33 mW | met |
+| conveyor_pole | 115 MHz | 63 MHz (slow_cold) | 100.8 MHz (slow_cold), 316 MHz tt | open |
+| conveyor_zout | 5 MOhm | 0.51 MOhm | 0.50 MOhm (fast_hot) | open |
+| rx_switch_1m | 300 Ohm | 174 Ohm | 226 Ohm (fast_hot) | met |
+| rx_switch_4m | 300 Ohm | not printed | 100 Ohm (fast_hot) | met |
+| conveyor_phase_margin | 45 deg | 64.2 deg | 56.1 deg | met |
+| cm_rail_phase_margin | 45 deg | 59.8 deg | 56.3 deg | met |
+| bias_startup | 2 us | 0.18 us | 0.09 us | met |
+| mismatch_amplitude_i_1m, _q_1m (project rows) | 120 to 200 mV, every sample | not run | 130.8 to 161.1 mV | met |
+| mismatch_amplitude_i_4m, _q_4m (project rows) | 120 to 200 mV, every sample | not run | 132.3 to 161.2 mV | met |
+| conveyor_ring (project row) | 1 mV | not run | 5e-05 mV | met |
+| core_conveyor_pole (core alone) | 115 MHz | | 100.8 MHz (slow_cold) | open |
 
-The model, logic and layout rows wait for those parts. The open items, each with its figure and reason, are listed in signoff/pending, which CI prints.
+On the schematic core, whose nodes lack the 0.2 pF of drawn wiring, the 4 MHz range latches at 291 mV at tt and clips at slow_cold: the loss runs out of headroom there. The extracted core, which is what is signed off, regulates at every corner and in every mismatch sample. The extracted core also reads a far higher conveyor pole than the schematic (316 MHz against 99 MHz at tt); the cause is not found yet. doc/design_notes.rst keeps both, with each design failure met and its fix.
+
+The core is 753.8 um by 95.0 um, 71611 um2 (LVS of `signoff run signoff/melquad_core.toml`), with DRC clean in both decks and LVS matching:
+
+![melquad_core layout](doc/melquad_core.png)
+
+The model and logic rows wait for those parts. The open items, each with its figure and reason, are listed in signoff/pending, which CI prints.
 
 ## 4 Use
 
-The project needs the `signoff` sign-off command, xschem, ngspice and the sky130A PDK under `$PDK_ROOT`, with Python 3, NumPy and pytest. `.ci/run` installs NumPy and pytest in a venv under build/ and then calls the test command:
+The project needs the `signoff` sign-off command, xschem, ngspice, Magic, Netgen, KLayout and the sky130A PDK under `$PDK_ROOT`, with Python 3, NumPy and pytest. `.ci/run` installs NumPy and pytest in a venv under build/ and then calls the test command:
 
 ```
 make check
 ```
 
-It netlists the xschem cells into build/, runs the pytest tests of the measurement code, prints signoff/pending and runs `signoff run signoff/melquad.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. A whole CI run from a clean clone took 2 min 32 s of wall time and 18 CPU minutes on 8 cores (2026-12-24). One bench at one corner runs with:
+It netlists the xschem cells into build/, draws the core with Magic (`make layout`), runs the pytest tests of the measurement code, prints signoff/pending and runs `signoff run signoff/melquad_core.toml` (DRC, LVS, extraction and the core's pole row) and `signoff run signoff/melquad.toml` (every row of the whole circuit on the extracted core, and the planted faults). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The wall time of the last clean-clone CI run is given in the closing note of the work that changed it. One bench at one corner runs with:
 
 ```
 make bench BENCH=osc_4m CORNER=tt
 ```
+
+Runs kept out of CI: `make schematic` (every bench on the schematic core, for the schematic column above), `make crossings` (the four crossing corners of runs/crossings.toml) and `make mismatch200` (200 mismatch samples of osc_1m and osc_4m at tt). `make picture` redraws doc/melquad_core.png from the extracted GDS.
 
 ## 5 Files
 
@@ -100,8 +111,10 @@ The project is laid out as follows.
 | cells/src/*.cir | Device lists of the leaf cells, from which cells/gen_sch.py writes the xschem schematics |
 | cells/*.sch | Leaf cell schematics (generated, netlisted by the Makefile into build/) |
 | spice/ | melquad_core and melquad, hand-written SPICE |
+| layout/ | Magic script that draws melquad_core (`make layout`) and the script of its picture |
+| runs/ | Configuration of the crossing corners, run outside CI |
 | benches/ | ngspice benches, one for each bench of the sign-off configuration |
 | melquad/ | Measurement code: coherent sine fit, THD, envelope and settling |
-| tests/ | pytest tests of the measurement code; the records in tests/cases/ are generated by tests/cases/make_cases.py |
+| tests/ | pytest tests of the measurement code; the records in tests/cases/ are generated by tests/cases/make_cases.py; tests/faults/ holds the planted faults, each a patch whose first lines say that it is a deliberate test bug |
 | signoff/ | Sign-off configuration, locked limits and the pending list |
-| doc/ | Design review and design notes |
+| doc/ | Design review, design notes and the picture of the core's layout |
