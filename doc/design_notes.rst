@@ -235,3 +235,78 @@ follower of the first circuit is gone.
 The phase error is reported as the measured angle between I and Q less
 90 deg. The sign tells a lead from a lag, but a reversed rotation, in which
 Q leads I instead of lagging it, would read as the same magnitude.
+
+5 Crossing corners
+------------------
+
+``make crossings`` ran every bench of the whole circuit at the four crossing
+corners of runs/crossings.toml, on the extracted core, on 2026-12-25 at the
+revision that carries this section (ff_lowsupply: ff, 1.71 V, 85 C, low R
+and C; ss_cold_low_rc: ss, 1.71 V, -40 C, low R and C; ff_high_rc: ff,
+1.89 V, 85 C, high R and C; ss_hot: ss, 1.71 V, 85 C, high R and C). The
+typical-corner rows (frequency_*_typical, power) do not apply there.
+
+.. list-table:: Crossing corners, extracted core
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Figure
+     - ff_lowsupply
+     - ss_cold_low_rc
+     - ff_high_rc
+     - ss_hot
+   * - osc_1m frequency, amplitude I
+     - 1.259 MHz, 144.2 mV
+     - 1.331 MHz, 150.3 mV
+     - 0.762 MHz, 143.0 mV
+     - 0.759 MHz, 146.1 mV
+   * - osc_1m phase error, THD of I
+     - -0.29 deg, 0.65%
+     - -0.57 deg, 1.12% (missed)
+     - -0.23 deg, 1.14% (missed)
+     - -0.50 deg, 0.42%
+   * - osc_4m frequency, amplitude I
+     - 5.130 MHz, 144.9 mV
+     - no value: out_i clipped (lower peak 92.1% of the fundamental)
+     - 3.106 MHz, 144.6 mV
+     - 3.087 MHz, 146.2 mV
+   * - osc_4m phase error, THD of I
+     - 0.43 deg, 0.27%
+     - no value
+     - 0.24 deg, 0.20%
+     - 0.20 deg, 0.12%
+   * - range_switch ratio
+     - 4.070
+     - no value (clipped)
+     - 4.072
+     - 4.063
+   * - conveyor pole, Zout
+     - 256 MHz, 0.52 MOhm
+     - 57.9 MHz (missed), 1.11 MOhm
+     - 127 MHz, 0.95 MOhm
+     - 421 MHz, 0.99 MOhm
+   * - follower loop phase margin
+     - 55.1 deg
+     - 47.2 deg
+     - 62.8 deg
+     - 60.8 deg
+   * - rail loop phase margin
+     - 65.0 deg
+     - 58.9 deg
+     - 67.0 deg
+     - 58.3 deg
+   * - bias start
+     - 0.14 us
+     - 0.10 us
+     - 0.07 us
+     - 0.12 us
+
+Two cases fail and are listed in signoff/pending. At ss_cold_low_rc the
+4 MHz tone first dies to 23 mV after enable, regrows from 14 us, and then
+latches near 387 mV with clipped peaks, as the schematic core does at tt:
+with the node capacitance low and the conveyors slow, the range needs more
+loss than the loss tail's headroom gives (a 4:1 loss tail settled the
+schematic case at tt at 152 mV, but it moves the presets, and was not
+taken). thd_1m misses at ss_cold_low_rc and ff_high_rc, as it nearly does
+at slow_cold, from the Z output resistance that varies over the swing.
+
