@@ -11,9 +11,12 @@ Melquad design review
 The plan was reviewed before design work, and again later against the plan
 and the specification alone. Each finding below was a failing case worked by
 hand, and the plan was changed as stated. The last column gives the run that
-covers it and what that run shows today. Unless a corner is named, figures
-are from the schematic netlists at the typical corner, in the run
-``signoff run signoff/melquad.toml`` of the revision that carries this table.
+covers it and what that run showed. For the first and second reviews that is
+the clean-clone CI run of the first circuit (2026-12-24), on the schematic
+netlists at the typical corner unless a corner is named; those figures are
+kept as they were read. Where a later change moved them, the present figure,
+from the extracted core, is in the table of results of README.md and, for
+R16 to R22, in the third table.
 
 The first review found the following faults.
 
