@@ -310,3 +310,44 @@ schematic case at tt at 152 mV, but it moves the presets, and was not
 taken). thd_1m misses at ss_cold_low_rc and ff_high_rc, as it nearly does
 at slow_cold, from the Z output resistance that varies over the swing.
 
+
+6 Two hundred mismatch samples
+------------------------------
+
+``make mismatch200`` ran osc_4m and osc_1m at tt with 200 fixed-seed
+mismatch samples each, on the extracted core, on 2026-12-25 at the revision
+that carries this section. Every sample started and gave figures; none
+failed to start or to settle.
+
+.. list-table:: 200 mismatch samples at tt, extracted core
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Figure
+     - 4 MHz range
+     - 1 MHz range
+   * - Phase error, mean and sigma
+     - 0.30 deg, 0.11 deg (0.62 deg at 3 sigma)
+     - -0.45 deg, 0.42 deg (-2.72 deg to 0.67 deg)
+   * - Imbalance, mean and sigma
+     - 1.01%, 0.83% (3.49% at 3 sigma)
+     - 0.76%, 1.19% (-4.51% to 3.75%)
+   * - Amplitude of I and Q
+     - 124.0 mV to 168.1 mV
+     - 122.3 mV to 167.6 mV
+   * - THD of I
+     - 0.03% to 0.75%
+     - 0.24% to 4.56%, over 1% in 28 samples
+   * - Node offsets
+     - -53.5 mV to 45.5 mV
+     - -209.1 mV to 184.8 mV (sigma 60.7 mV)
+   * - Settling
+     - 3.0 us to 7.4 us
+     - 3.4 us to 9.5 us
+
+The rows judged on mismatch hold over the 200 samples (mismatch_phase_4m
+0.62 deg and mismatch_imbalance_4m 3.49% at 3 sigma, every amplitude inside
+120 mV to 200 mV). The 1 MHz range shows what the offset servo is for: the
+Z offset currents of the copies, through the 39.8 kOhm bank, move the nodes
+by up to 209 mV, and the samples with the largest offsets distort (the THD
+rows are judged at the corners only). This stays open as z_offset_servo.
