@@ -2,7 +2,7 @@
 
 Melquad is a transistor-level quadrature sine source on SKY130. It gives I and Q tones at 1 MHz or 4 MHz, selected by a pin, for the calibration of I/Q imbalance in a low-IF receiver. It is a two-CCII quadrature oscillator: two lossless integrators in a loop with one inversion, each a conveyor driving a switched resistor bank and integrating its Z current on a MIM capacitor. A signed loss transconductance, applied equally on node I and node Q, sets the amplitude. Because the loss leads both nodes by the same angle, the conveyors' common excess phase cancels and only the difference between the two stages appears as quadrature error.
 
-Every analog block is transistors. The core (both conveyors, both resistor banks and both integrating capacitors) is drawn in Magic as one common-centroid leaf, and every bench of the whole circuit simulates its extracted netlist. Two conveyor rows are still open (section 3). The squarer, the sequencer and the Python model are still to come.
+Every analog block is transistors. The core (both conveyors, both resistor banks and both integrating capacitors) is drawn in Magic as one common-centroid leaf, and every bench of the whole circuit simulates its extracted netlist. Two conveyor rows (the pole at slow_cold and the Z output resistance) are still open, and so are the node offset budget under mismatch and two cases at the crossing corners, each listed with its figure in signoff/pending. The squarer, the sequencer and the Python model are still to come.
 
 ## 1 Block diagram
 
@@ -84,7 +84,7 @@ The core is 753.8 um by 95.0 um, 71611 um2 (LVS of `signoff run signoff/melquad_
 
 ![melquad_core layout](doc/melquad_core.png)
 
-The model and logic rows wait for those parts. The open items, each with its figure and reason, are listed in signoff/pending, which CI prints.
+The runs at the four crossing corners (`make crossings`) and the 200-sample mismatch run (`make mismatch200`), both on the extracted core, are recorded in doc/design_notes.rst, sections 5 and 6. The model and logic rows wait for those parts. The open items, each with its figure and reason, are listed in signoff/pending, which CI prints.
 
 ## 4 Use
 
