@@ -80,7 +80,8 @@ unless a corner is named.
 ---------------------------------------------------------
 
 Each failure below was met while the corners were closed and the core was
-drawn. A figure names its run: "schematic" is ``make schematic`` (every bench
+drawn. A figure names its run: "schematic" is the configuration that ``make
+schematic`` writes, run by ``signoff sim`` one bench at one corner (every bench
 on the schematic core), "extracted" is ``signoff sim signoff/melquad.toml``
 on the extracted core, one bench at one corner, and "standalone" is a
 transient of one conveyor on a 10 kOhm load with a 20 mV step on Y, run

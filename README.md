@@ -45,7 +45,7 @@ The ready and clk_i pins come with the sequencer and squarer, which are not buil
 
 ## 3 Results
 
-The extracted column is the worst figure over the three corners (tt, slow_cold, fast_hot) unless a corner is named, from the spec table of `signoff run signoff/melquad.toml --only spec` of 2026-12-25 on the revision that carries this table, with the drawn core extracted (Magic, capacitance only) in every bench; the conveyor rows on the core alone come from `signoff run signoff/melquad_core.toml` of the same day. Mismatch rows use 20 fixed-seed samples at tt. The schematic column is from `make schematic` (every bench on the schematic core, same day), except the conveyor port rows: `signoff sim` rewrites the port bench's internal net names to their extracted form even with the layout key left out, so those schematic figures come from the same deck with the schematic's net names, run by ngspice outside the sign-off. The full clean-clone CI run of the same revision is recorded in the closing note of this work.
+The extracted column is the worst figure over the three corners (tt, slow_cold, fast_hot) unless a corner is named, from the spec table of `signoff run signoff/melquad.toml --only spec` of 2026-12-25 on the revision that carries this table, with the drawn core extracted (Magic, capacitance only) in every bench; the conveyor rows on the core alone come from `signoff run signoff/melquad_core.toml` of the same day. Mismatch rows use 20 fixed-seed samples at tt. The schematic column is from the configuration that `make schematic` writes (build/melquad_schematic.toml, every bench on the schematic core), run by `signoff sim` one bench at one corner a run on the same day and design, except the conveyor port rows: `signoff sim` rewrites the port bench's internal net names to their extracted form even with the layout key left out, so those schematic figures come from the same deck with the schematic's net names, run by ngspice outside the sign-off. The full clean-clone CI run of the same revision is recorded in the closing note of this work.
 
 | Row | Limit | Schematic | Extracted | Status |
 |---|---|---|---|---|
