@@ -185,10 +185,14 @@ outside the project's benches at the three corners and Y = 0.4 V, 0.6 V and
    * - With the half-copy stage, Z- sank about 1 uA at tt with no
        mismatch, so node I sat 38 mV under the rail in the 1 MHz range and
        thd_1m read 1.12% at fast_hot (extracted).
-     - Drain-voltage differences between the Z- sink and the sense
-       mirror's input at L = 0.5 um.
-     - The Z- sink is trimmed 1.7% narrower. Node I then sits 5 mV under
-       the rail at fast_hot and thd_1m reads 0.80% there (extracted).
+     - Not isolated. The likely cause is a drain-voltage difference
+       between the Z- sink and the sense mirror's input at L = 0.5 um; it
+       was not checked device by device.
+     - The Z- sink is trimmed 1.7% narrower, a trim of the figure rather
+       than a fix at the cause, and it moves with the corner: the Z-
+       offset is 0.42 uA at slow_cold after it. Node I then sits 5 mV
+       under the rail at fast_hot and thd_1m reads 0.80% there
+       (extracted).
    * - thd_1m is 0.93% at slow_cold (extracted), close to its limit, and
        the second harmonic dominates.
      - In the 1 MHz range the node impedance of the capacitor is about

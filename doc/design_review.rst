@@ -174,7 +174,8 @@ extracted in every bench, at the revision that carries this table.
        follower current (a full copy rang at 110 MHz to 128 MHz), and Z+
        copies both the follower and the sink, Z- is the sink drive's
        current less 1.5 copies of the follower's. The Z- sink is trimmed
-       1.7% for the drain-voltage error that was left.
+       1.7% for the systematic error that was left, whose cause is not
+       isolated (a trim, not a fix at the cause).
      - ccii_port, osc_1m, extracted: Z offsets 0.21 uA to 0.42 uA at
        slow_cold; node offsets 5 mV to 24 mV at fast_hot in the 1 MHz
        range; thd_1m 0.93% worst (slow_cold, met). conveyor_ring reads
