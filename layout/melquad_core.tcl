@@ -32,16 +32,26 @@ set conveyor_b {
     {MPZPb pfet_01v8_lvt 7.5  0.5 2  pd    VDD   zpp   VDD}
     {MPZIb pfet_01v8_lvt 7.5  0.5 2  pd    VDD   ai    VDD}
     {MPDC  pfet_01v8     7.5  1   8  pcas  pds   pd    VDD}
-    {MPZPC pfet_01v8     7.5  1   8  pcas  zpp   ZP    VDD}
+    {MPZPC pfet_01v8     7.5  1   8  pcas  zpp   zpc   VDD}
+    {MPZPS pfet_01v8_lvt 7.5  0.5 4  pcas2 zpc   ZP    VDD}
     {MPZIC pfet_01v8     7.5  1   8  pcas  ai    bic   VDD}
     {MPSa  pfet_01v8     10   1   6  PB    VDD   sp    VDD}
     {MPZBa pfet_01v8     10   1   6  PB    VDD   zbp   VDD}
     {MPZBb pfet_01v8     10   1   6  PB    VDD   zbp   VDD}
     {MPSb  pfet_01v8     10   1   6  PB    VDD   sp    VDD}
     {MPSC  pfet_01v8     10   1   12 pcas  sp    s     VDD}
-    {MPZBC pfet_01v8     10   1   12 pcas  zbp   ZN    VDD}
+    {MPZBC pfet_01v8     10   1   12 pcas  zbp   zbc   VDD}
+    {MPZBS pfet_01v8_lvt 7.5  0.5 4  pcas2 zbc   ZN    VDD}
     {MPCB  pfet_01v8     10   1   2  PB    VDD   ncas  VDD}
     {MPPB  pfet_01v8     3    1   1  pcas  VDD   pcas  VDD}
+    {MPPB2 pfet_01v8_lvt 1    1   1  pb2   VDD   pb2   VDD}
+    {MPPB3 pfet_01v8_lvt 1    1   1  pcas2 pb2   pcas2 pb2}
+    {MBTP  pfet_01v8     12   1   4  PB    VDD   btp   VDD}
+    {MBRP  pfet_01v8     4    0.5 4  sdn   btp   brp   VDD}
+    {MBIP  pfet_01v8     4    0.5 4  zpn   btp   gzp   VDD}
+    {MBIN  pfet_01v8     4    0.5 4  znn   btn   gzn   VDD}
+    {MBRN  pfet_01v8     4    0.5 4  bi    btn   brn   VDD}
+    {MBTN  pfet_01v8     12   1   4  PB    VDD   btn   VDD}
     {XCC   cap_mim_m3_1  13   13  1  hc    gn    -     -}
 }
 set conveyor_a {
@@ -60,18 +70,23 @@ set conveyor_a {
     {MNZPb nfet_01v8     8    1   2  s     VSS   zpn   VSS}
     {MNBC  nfet_01v8     8    1   6  ncas  xs    X     VSS}
     {MNDC  nfet_01v8     8    1   6  ncas  sdn   s     VSS}
-    {MNZPC nfet_01v8     8    1   6  ncas  zpn   ZP    VSS}
-    {MNZNa nfet_01v8     5.9  0.5 2  bic   VSS   znn   VSS}
-    {MNZIDa nfet_01v8    8    0.5 1  bic   VSS   bi    VSS}
+    {MNZPC nfet_01v8_lvt 8    1   6  gzp   zpn   ZP    VSS}
+    {MNZNa nfet_01v8     4    0.5 3  bic   VSS   znn   VSS}
+    {MNZIDa nfet_01v8    4    0.5 2  bic   VSS   bi    VSS}
     {MNSSa nfet_01v8     4    0.5 1  bic   VSS   ssn   VSS}
     {MNSSb nfet_01v8     4    0.5 1  bic   VSS   ssn   VSS}
-    {MNZIDb nfet_01v8    8    0.5 1  bic   VSS   bi    VSS}
-    {MNZNb nfet_01v8     5.9  0.5 2  bic   VSS   znn   VSS}
+    {MNZIDb nfet_01v8    4    0.5 2  bic   VSS   bi    VSS}
+    {MNZNb nfet_01v8     4    0.5 3  bic   VSS   znn   VSS}
     {MNZIDC nfet_01v8    8    1   6  ncas  bi    bic   VSS}
-    {MNSSC nfet_01v8     8    1   6  ncas  ssn   s     VSS}
-    {MNZNC nfet_01v8     8    1   12 ncas  znn   ZN    VSS}
+    {MNSSC nfet_01v8     8    1   3  ncas  ssn   s     VSS}
+    {MNZNC nfet_01v8_lvt 8    1   6  gzn   znn   ZN    VSS}
     {MNCB  nfet_01v8     1.5  1   1  ncas  VSS   ncas  VSS}
     {MNPB  nfet_01v8     2    1   1  NB    VSS   pcas  VSS}
+    {MNPB2 nfet_01v8     1    4   1  NB    VSS   pcas2 VSS}
+    {MBDP  nfet_01v8     4    1   1  brp   VSS   brp   VSS}
+    {MBOP  nfet_01v8     4    1   1  brp   VSS   gzp   VSS}
+    {MBON  nfet_01v8     4    1   1  brn   VSS   gzn   VSS}
+    {MBDN  nfet_01v8     4    1   1  brn   VSS   brn   VSS}
 }
 
 # Bank switches and gate drivers, from the resistor array outward.
@@ -116,7 +131,9 @@ set track_order {
     b?_lo9 b?_lo10 b?_lo11 b?_lo12 b?_lo13 b?_lo14 b?_lo15
     b?_shi b?_slo b?_rh b?_rh_n x? vcm range_hi
     c?_xs c?_zpn c?_sdn c?_ssn c?_s c?_znn c?_bi c?_dn c?_gn c?_h c?_pd c?_ncas
-    zp? zn? c?_zpp c?_sp c?_ai c?_bic c?_pds c?_zbp c?_pcas c?_tail
+    c?_gzp c?_gzn c?_brp c?_brn
+    zp? zn? c?_zpp c?_zpc c?_sp c?_ai c?_bic c?_pds c?_zbp c?_zbc c?_pcas c?_pcas2 c?_pb2
+    c?_btp c?_btn c?_tail
     y? xfb? pb nb vss vdd c?_hc node_i node_q
 }
 set wide_nets {node_i node_q c1_hc c2_hc}

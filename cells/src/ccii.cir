@@ -13,26 +13,41 @@ XMNF pd h x vss nfet_01v8_lvt W=40 L=0.5 nf=8 ; X follower, low output resistanc
 XMPDC pd pcas pds vdd pfet_01v8 W=60 L=1 nf=8 ; wide-swing cascode; wider ones (W = 200) load pds so that the cascoded diode peaks and the stage rings at Y = 0.4 V
 XMPD pds pd vdd vdd pfet_01v8_lvt W=30 L=0.5 nf=4 ; senses the follower current, lvt so the follower keeps 0.3 V of Vds
 XMPZP zpp pd vdd vdd pfet_01v8_lvt W=30 L=0.5 nf=4 ; Z+ copy of 40 uA plus Ix
-XMPZPC zp pcas zpp vdd pfet_01v8 W=60 L=1 nf=8 ; Z+ cascode, matched to MPDC
+XMPZPC zpc pcas zpp vdd pfet_01v8 W=60 L=1 nf=8 ; Z+ cascode, matched to MPDC so that MPZP sees the sense diode's Vds
+XMPZPS zp pcas2 zpc vdd pfet_01v8_lvt W=30 L=0.5 nf=4 ; second cascode, lifts the Z+ pfet side above 10 MOhm, short for the pole at zpc
 XMPZI ai pd vdd vdd pfet_01v8_lvt W=30 L=0.5 nf=4 ; Z- copy of 40 uA plus Ix
 XMPZIC bic pcas ai vdd pfet_01v8 W=60 L=1 nf=8 ; cascode, matched to MPDC
 XMNZIDC bic ncas bi vss nfet_01v8 W=48 L=1 nf=6 ; wide-swing cascode, same drain bias as the Z- sink
-XMNZID bi bic vss vss nfet_01v8 W=16 L=0.5 nf=2 ; inverting mirror input, short for the Z- pole
+XMNZID bi bic vss vss nfet_01v8 W=16 L=0.5 nf=4 ; inverting mirror input, short for the Z- pole, 4 um fingers like every device on bic
 XMNB xs s vss vss nfet_01v8 W=32 L=1 nf=4 ; X sink, carries 60 uA less half the follower's current, so it pulls as the follower pushes
 XMNBC x ncas xs vss nfet_01v8 W=48 L=1 nf=6 ; cascode, wide so X keeps saturation down to 0.36 V
 XMPS sp pb vdd vdd pfet_01v8 W=120 L=1 nf=12 ; 60 uA into the sink drive node, 1.5 times the quiescent current
 XMPSC s pcas sp vdd pfet_01v8 W=120 L=1 nf=12 ; cascode
 XMNSS ssn bic vss vss nfet_01v8 W=8 L=0.5 nf=2 ; takes half the follower current out of the sink drive node; a full copy closes a loop of gain near 1 through X that rings near 120 MHz
-XMNSSC s ncas ssn vss nfet_01v8 W=48 L=1 nf=6 ; cascode, matched to MNBC
+XMNSSC s ncas ssn vss nfet_01v8 W=24 L=1 nf=3 ; cascode at the density of MNZIDC, so that MNSS sees the Vds of MNZID
 XMNDC s ncas sdn vss nfet_01v8 W=48 L=1 nf=6 ; wide-swing cascode, gives MND the drain bias of the sinks
 XMND sdn s vss vss nfet_01v8 W=32 L=1 nf=4 ; sink drive diode, carries the rest
 XMNZP zpn s vss vss nfet_01v8 W=32 L=1 nf=4 ; Z+ copy of the sink
-XMNZPC zp ncas zpn vss nfet_01v8 W=48 L=1 nf=6 ; cascode, matched to MNBC
-XMNZN znn bic vss vss nfet_01v8 W=23.6 L=0.5 nf=4 ; Z- sink of 1.5 times the follower current, so Z- = 60 uA - 1.5 I_F = -Ix; 1.7% under 1.5 times MNZID, which removes the 1 uA that Z- sank at tt with no mismatch
-XMNZNC zn ncas znn vss nfet_01v8 W=96 L=1 nf=12 ; cascode
+XMNZPC zp gzp zpn vss nfet_01v8_lvt W=48 L=1 nf=6 ; regulated cascode, lvt so that the booster output reaches its gate at Z = 0.4 V
+XMNZN znn bic vss vss nfet_01v8 W=24 L=0.5 nf=6 ; Z- sink of 1.5 times the follower current, so Z- = 60 uA - 1.5 I_F = -Ix
+XMNZNC zn gzn znn vss nfet_01v8_lvt W=48 L=1 nf=6 ; regulated cascode
 XMPZB zbp pb vdd vdd pfet_01v8 W=120 L=1 nf=12 ; returns the 60 uA of MPS to Z-, matched to MPS
-XMPZBC zn pcas zbp vdd pfet_01v8 W=120 L=1 nf=12 ; cascode, matched to MPSC
+XMPZBC zbc pcas zbp vdd pfet_01v8 W=120 L=1 nf=12 ; cascode, matched to MPSC
+XMPZBS zn pcas2 zbc vdd pfet_01v8_lvt W=30 L=0.5 nf=4 ; second cascode
 XMPCB ncas pb vdd vdd pfet_01v8 W=20 L=1 nf=2 ; 10 uA into the NMOS cascode bias
 XMNCB ncas ncas vss vss nfet_01v8 W=1.5 L=1 nf=1 ; cascode diode at about six times the cascode density
 XMNPB pcas nb vss vss nfet_01v8 W=2 L=1 nf=1 ; 10 uA out of the PMOS cascode bias
 XMPPB pcas pcas vdd vdd pfet_01v8 W=3 L=1 nf=1 ; cascode diode, puts the lvt sense diode just above its saturation voltage
+XMNPB2 pcas2 nb vss vss nfet_01v8 W=1 L=4 nf=1 ; about 1.2 uA out of the second cascode bias
+XMPPB2 pb2 pb2 vdd vdd pfet_01v8_lvt W=1 L=1 nf=1 ; two lvt diodes put pcas2 two lvt Vgs under the rail
+XMPPB3 pcas2 pcas2 pb2 pb2 pfet_01v8_lvt W=1 L=1 nf=1 ; own well, body to source
+XMBTP btp pb vdd vdd pfet_01v8 W=48 L=1 nf=4 ; 24 uA, so the booster stays fast against the 4 MHz phase
+XMBRP brp sdn btp vdd pfet_01v8 W=16 L=0.5 nf=4 ; reference input, holds zpn at the drain of MND
+XMBIP gzp zpn btp vdd pfet_01v8 W=16 L=0.5 nf=4 ; booster input, regular pfet so the pair keeps saturation at fast_hot
+XMBDP brp brp vss vss nfet_01v8 W=4 L=1 nf=1 ; booster mirror diode
+XMBOP gzp brp vss vss nfet_01v8 W=4 L=1 nf=1 ; booster mirror output
+XMBTN btn pb vdd vdd pfet_01v8 W=48 L=1 nf=4 ; 24 uA booster tail
+XMBRN brn bi btn vdd pfet_01v8 W=16 L=0.5 nf=4 ; reference input, holds znn at the drain of MNZID
+XMBIN gzn znn btn vdd pfet_01v8 W=16 L=0.5 nf=4 ; booster input
+XMBDN brn brn vss vss nfet_01v8 W=4 L=1 nf=1 ; booster mirror diode
+XMBON gzn brn vss vss nfet_01v8 W=4 L=1 nf=1 ; booster mirror output
