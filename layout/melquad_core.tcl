@@ -25,12 +25,12 @@ set conveyor_b {
     {MP1b  pfet_01v8_lvt 5    1   3  Y     tail  gn    tail}
     {MPT   pfet_01v8     10   2   16 PB    VDD   tail  VDD}
     {MPG   pfet_01v8     10   1   4  PB    VDD   h     VDD}
-    {MPZIa pfet_01v8_lvt 7.5  0.5 2  pd    VDD   ai    VDD}
-    {MPZPa pfet_01v8_lvt 7.5  0.5 2  pd    VDD   zpp   VDD}
-    {MPDa  pfet_01v8_lvt 7.5  0.5 2  pd    VDD   pds   VDD}
-    {MPDb  pfet_01v8_lvt 7.5  0.5 2  pd    VDD   pds   VDD}
-    {MPZPb pfet_01v8_lvt 7.5  0.5 2  pd    VDD   zpp   VDD}
-    {MPZIb pfet_01v8_lvt 7.5  0.5 2  pd    VDD   ai    VDD}
+    {MPZIa pfet_01v8_lvt 7.5  0.5 3  pd    VDD   ai    VDD}
+    {MPZPa pfet_01v8_lvt 7.5  0.5 3  pd    VDD   zpp   VDD}
+    {MPDa  pfet_01v8_lvt 7.5  0.5 3  pd    VDD   pds   VDD}
+    {MPDb  pfet_01v8_lvt 7.5  0.5 3  pd    VDD   pds   VDD}
+    {MPZPb pfet_01v8_lvt 7.5  0.5 3  pd    VDD   zpp   VDD}
+    {MPZIb pfet_01v8_lvt 7.5  0.5 3  pd    VDD   ai    VDD}
     {MPDC  pfet_01v8     7.5  1   8  pcas  pds   pd    VDD}
     {MPZPC pfet_01v8     7.5  1   8  pcas  zpp   zpc   VDD}
     {MPZPS pfet_01v8_lvt 7.5  0.5 4  pcas2 zpc   ZP    VDD}
