@@ -185,37 +185,62 @@ outside the project's benches at the three corners and Y = 0.4 V, 0.6 V and
    * - With the half-copy stage, Z- sank about 1 uA at tt with no
        mismatch, so node I sat 38 mV under the rail in the 1 MHz range and
        thd_1m read 1.12% at fast_hot (extracted).
-     - Not isolated. The likely cause is a drain-voltage difference
-       between the Z- sink and the sense mirror's input at L = 0.5 um; it
-       was not checked device by device.
-     - The Z- sink is trimmed 1.7% narrower, a trim of the figure rather
-       than a fix at the cause, and it moves with the corner: the Z-
-       offset is 0.42 uA at slow_cold after it. Node I then sits 5 mV
-       under the rail at fast_hot and thd_1m reads 0.80% there
-       (extracted).
-   * - thd_1m is 0.93% at slow_cold (extracted), close to its limit, and
-       the second harmonic dominates.
-     - In the 1 MHz range the node impedance of the capacitor is about
-       45 kOhm, so a Z output resistance of 0.5 MOhm to 1.5 MOhm that
-       varies over the swing distorts the tone; Zout is under its 5 MOhm
-       (conveyor_zout, open).
-     - Open with conveyor_zout.
-   * - The conveyor pole reads 100.8 MHz at slow_cold on the extracted
+     - The devices on bic had unequal finger widths (8 um in the mirror
+       input, 5.9 um in the Z- sink, 4 um in the sink drive copy), so
+       their current ratios differed from their width ratios, and the
+       unboosted cascodes gave each a different Vds. With the Z- cascode
+       boosted to the input's drain, the sink still carried 1.466 times the
+       input current in place of 1.5 (standalone operating point at tt).
+     - A first trim of the sink width (1.7% narrower) moved with the
+       corner and was removed. Every device on bic now has 4 um fingers
+       (input W = 16 um, sink W = 24 um, half copy W = 8 um) and the half
+       copy's cascode runs at the density of the input's cascode. The Z-
+       offset is -0.21 uA to -0.87 uA over the three corners (ccii_port,
+       extracted core).
+   * - Zout read 0.50 MOhm (fast_hot) to 1.52 MOhm (slow_cold) against
+       5 MOhm, worst at Z = 0.4 V and Y = 0.8 V.
+     - Vds less Vdsat at fast_hot showed the Z- sink (L = 0.5 um) at
+       0.19 V with 9 kOhm of output resistance under a cascode with 0.21 V
+       and a gm ro of 44, and the Z+ pfet copy at 0.16 V with 3 kOhm, since
+       a cascoded sense diode limits its own Vds to Vsg less the cascode's
+       Vdsat. The nfet side has no room for a third device at Z = 0.4 V.
+     - First attempt: boosters on the two nfet cascodes. An lvt input pair
+       sat in triode at fast_hot (0.04 V) and Zout did not move; with a
+       regular pfet pair Z- read 7.6 MOhm to 8.7 MOhm but Z+ stayed at
+       1.46 MOhm, held by its pfet side. Second attempt: a booster for the
+       Z+ pfet cascode as well, its inputs shifted down by nfet followers:
+       Z+ read 52 MOhm to 83 MOhm, but at a 2 uA tail the boosters cost
+       4 MHz phase (pole 50 MHz to 56 MHz, schematic) and the booster's
+       finite gain left the Z+ gain at 0.95 at slow_cold and Y = 0.8 V.
+       Third attempt, taken: the two nfet boosters at a 24 uA tail, each
+       holding its bottom device at the drain voltage of its mirror input,
+       with lvt cascodes; on the pfet side a second lvt cascode on its own
+       bias (two lvt diodes under the rail) in place of a booster. Zout now
+       reads 10.2 MOhm to 39.3 MOhm, Z gains 1.010 to 1.034, and the
+       ringing row 5e-05 mV (ccii_port, extracted core, three corners).
+   * - The conveyor pole read 100.8 MHz at slow_cold on the extracted
        core, against 115 MHz.
-     - The Z+ path's pole follows the closed follower loop (crossover
-       38 MHz at slow_cold). Three attempts, run with the ccii_port deck on
-       the schematic core (net names of the schematic), which reads 63 MHz
-       there today: sink drive devices at L = 0.5 um, no change (63 MHz);
-       60 uA of follower current, 11 MHz, since the sink drive lost its
-       headroom; the same with an 11.5 um Miller capacitor, 13 MHz. The
-       W = 200 um sense cascodes read 143 MHz but rang (above).
-     - Open (conveyor_pole at slow_cold).
+     - The lag is worst at Y = 0.8 V (2.1 deg at 4 MHz). There the follower
+       had 0.086 V of Vds, because its drain sits at the sense diode's gate,
+       Vsg = 0.82 V under the rail when slow and cold, so the follower loop
+       lost its gain. Three attempts, recorded before this cause was found,
+       failed: sink drive devices at L = 0.5 um (no change), 60 uA of
+       follower current (11 MHz, headroom lost), and the same with an
+       11.5 um Miller capacitor (13 MHz).
+     - The sense diode and its two copies go from W = 30 um to 45 um, which
+       lowers Vsg. The pole reads 215.6 MHz at slow_cold, 260.1 MHz at tt
+       and 240.6 MHz at fast_hot (ccii_port, extracted core), and ccii_loop
+       55.7 deg worst (fast_hot, extracted). The schematic core reads lower
+       poles than the extracted one, as before; the cause of that
+       difference is not found.
 
 3 Deviations from the plan
 --------------------------
 
-The circuit departs from the plan in two places, each kept open in
-signoff/pending.
+The circuit departs from the plan in two places. The lvt mirrors are
+kept open in signoff/pending. The regulated cascodes still give the
+cascoded Z outputs that the specification names, so they are not listed
+there.
 
 .. list-table:: Deviations from the plan
    :header-rows: 1
@@ -228,8 +253,11 @@ signoff/pending.
        budget assumed no lvt devices in mirrors; mismatch_imbalance_4m is
        met at 3.32% at 3 sigma of 20 samples (extracted), short of the 2%
        aimed at.
-   * - Z output resistance of 0.50 MOhm to 1.52 MOhm (extracted)
-     - Below the 5 MOhm of the specification (conveyor_zout, pending).
+   * - Boosted nfet cascodes and a second pfet cascode on each Z output
+     - The specification's conveyor has cascoded Z mirrors. Single
+       cascodes read 0.50 MOhm at fast_hot, and the nfet side has no
+       headroom for a second device at Z = 0.4 V, so its cascodes are
+       regulated. The boosters draw 96 uA in all.
 
 The X stage is now push-pull, as the specification asks; the class-A
 follower of the first circuit is gone.
