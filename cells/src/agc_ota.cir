@@ -28,7 +28,7 @@ XMZP filt gear_n rz vdd pfet_01v8 W=2 L=0.15 nf=1 ; completes the gate
 XCF cf vss cap_mim_m3_1 W=66 L=66 ; 9 pF loop integrator
 XMV ctrl filt deg vss nfet_01v8 W=2 L=1 nf=1 ; filter voltage to loss current
 XRD deg vss vss res_high_po_0p35 L=106 ; 100 kOhm degeneration, about 8 uA per V
-XMCD ctrl ctrl vdd vdd pfet_01v8 W=2 L=1 nf=1 ; ctrl diode, 1:3 with each loss_gm tail
+XMCD ctrl ctrl vdd vdd pfet_01v8 W=2 L=1 nf=1 ; ctrl diode, 2:3 with each loss_gm tail
 XMPA pa pi vdd vdd pfet_01v8 W=28 L=1 nf=2 ; 14 uA preset, 1 MHz range, just under the settled loss so the tone grows
 XMPB pb1 pi vdd vdd pfet_01v8 W=12 L=1 nf=2 ; 6 uA more in the 4 MHz range, which settles at more loss
 XMPS pa rhn pb1 vdd pfet_01v8 W=2 L=0.15 nf=1 ; on in the 4 MHz range
