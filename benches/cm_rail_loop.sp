@@ -53,8 +53,8 @@ Lhold_q node_q   vcm      1k
 Chold_q node_q   0        1
 
 * loss_gm and rectifier inputs, capacitance estimates until those cells exist
-Cest_loss_i  vcm 0 50f
-Cest_loss_q  vcm 0 50f
+Cest_loss_i  vcm 0 100f
+Cest_loss_q  vcm 0 100f
 Cest_rect_i  vcm 0 50f
 Cest_rect_q  vcm 0 50f
 
