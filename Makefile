@@ -2,7 +2,7 @@
 # Makefile        Melquad netlists, benches, tests and CI
 # =============================================================================
 
-CELLS    := ccii rcbank loss_gm rectifier agc_ota bias cm_rail buffer
+CELLS    := ccii rcbank loss_gm rectifier agc_ota bias cm_rail buffer zservo
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG   := signoff/melquad.toml
 CORE     := signoff/melquad_core.toml

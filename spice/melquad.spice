@@ -23,6 +23,13 @@ xrect_i out_i sense target step_p step_n iref vdd vss rectifier
 xrect_q out_q sense target step_p step_n iref vdd vss rectifier
 xagc sense target ctrl ready_n range_hi iref vcm step_p step_n vdd vss agc_ota
 
+* offset servos, each trimming the other node's current
+* Current into node Q raises the mean of node I, and current into node I
+* lowers the mean of node Q, so node I is sensed on the plus input and node Q
+* on the minus input to keep both loops negative.
+xservo_i node_i vcm node_q vcm ready_n ready iref vdd vss zservo
+xservo_q vcm node_q node_i vcm ready_n ready iref vdd vss zservo
+
 * outputs
 xbuf_i node_i out_i iref vdd vss buffer
 xbuf_q node_q out_q iref vdd vss buffer
