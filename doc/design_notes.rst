@@ -171,11 +171,9 @@ outside the project's benches at the three corners and Y = 0.4 V, 0.6 V and
        headroom and the OTA at its rail, so the loss cannot grow.
      - The beta-independent setpoint and the presets near each corner's
        operating point keep the start below that point, and rows
-       mismatch_amplitude_i_4m and _q_4m hold every sample. On the
-       schematic core, whose nodes lack the 0.2 pF of drawn wiring, the
-       4 MHz range still latches at 240 mV at tt; a loss tail of 4:1 in
-       place of 3:1 settles it at 152 mV there, but was not taken, since
-       it is not run on the extracted core yet.
+       mismatch_amplitude_i_4m and _q_4m hold every sample. The schematic
+       core still latched at tt until the loss tail got its headroom
+       (below).
    * - The frequency of the extracted core read 0.940 MHz and 3.805 MHz
        at tt.
      - About 0.2 pF of drawn wiring on each node, mostly where the node
@@ -234,6 +232,47 @@ outside the project's benches at the three corners and Y = 0.4 V, 0.6 V and
        poles than the extracted one, as before; the cause of that
        difference is not found.
 
+   * - At ss, 1.71 V, -40 C with low R and C the 4 MHz start overshot and
+       latched near 387 mV (make crossings, extracted), and the schematic
+       core latched at 240 mV to 291 mV at tt.
+     - The loss pair (lvt, W = 1 um, L = 4 um) needs about 1.05 V of Vsg
+       there, so its tail sits near 1.6 V over the 0.6 V rail and the
+       loss tail is in triode (Vds less Vdsat -168 mV, 1.9 uA passed
+       against 13 uA asked), with the OTA at its rail. Even a settled
+       start left the loss tail at -17 mV and the gain tail at -69 mV.
+     - Loss and gain pairs at W = 2 um on half the tail current (gain
+       tail 2 uA, loss tail 3:2 with the ctrl diode), the same loss per
+       ctrl current, so the presets are unchanged. The tails keep
+       +115 mV and +62 mV at that corner; the 4 MHz range settles at
+       150.2 mV there and at 149.0 mV on the schematic core at tt. A 4:1
+       loss tail, wider pairs at 1:1, and a copy of the ctrl current
+       drained from the gain tail were tried first and failed (latched,
+       limit-cycled, or thd_1m 1.15% at slow_cold). A charge kick that
+       takes the tone near 400 mV still latches it at slow_cold and
+       ss_cold_low_rc, before and after the change (open).
+   * - Node offsets under mismatch reached -131 mV to +175 mV in the
+       1 MHz range (20 samples at tt, extracted), so node amplitude plus
+       offset exceeded the 0.2 V budget.
+     - Each node's mean is the other stage's Z offset current times its
+       bank resistor, since the two nodes are the outputs of two
+       integrators in a loop.
+     - An offset servo (zservo) on each node: a small nfet pair compares
+       the node with the rail and integrates the difference on 10 pF, and
+       the integrator sets a degenerated, cascoded sink against a fixed
+       8 uA source on the other node. Node I is sensed on the plus input
+       and node Q on the minus input, because current into node Q raises
+       node I while current into node I lowers node Q. The loop crosses
+       at 13.6 kHz in the 1 MHz range and 3.4 kHz in the 4 MHz range, and
+       its output resistance is 35.7 MOhm or more at 1 MHz (zservo_port,
+       row servo_zout). The servos lower the frequency by about 1.2% in
+       both ranges (their 23 fF and their own current at the tone). A
+       systematic offset near -10 mV is left in the 4 MHz range; its
+       cause is not isolated. Attempts that failed: a pfet steering pair
+       (3 MOhm to 12 MOhm of output resistance), a pfet input pair on the
+       node (-2.8% frequency), no filter on the iref line (-2% frequency
+       from its ripple), a filter that had not settled at release
+       (280 mV offsets), and a 250 kHz second pole (thd_1m 1.05%).
+
 3 Deviations from the plan
 --------------------------
 
@@ -274,10 +313,10 @@ Q leads I instead of lagging it, would read as the same magnitude.
 
 ``make crossings`` ran every bench of the whole circuit at the four crossing
 corners of runs/crossings.toml, on the extracted core, on 2026-12-25 at the
-revision that carries this section (ff_lowsupply: ff, 1.71 V, 85 C, low R
-and C; ss_cold_low_rc: ss, 1.71 V, -40 C, low R and C; ff_high_rc: ff,
-1.89 V, 85 C, high R and C; ss_hot: ss, 1.71 V, 85 C, high R and C). The
-typical-corner rows (frequency_*_typical, power) do not apply there.
+design revision that carries this section (ff_lowsupply: ff, 1.71 V, 85 C,
+low R and C; ss_cold_low_rc: ss, 1.71 V, -40 C, low R and C; ff_high_rc:
+ff, 1.89 V, 85 C, high R and C; ss_hot: ss, 1.71 V, 85 C, high R and C).
+The typical-corner rows (frequency_*_typical, power) do not apply there.
 
 .. list-table:: Crossing corners, extracted core
    :header-rows: 1
@@ -289,68 +328,81 @@ typical-corner rows (frequency_*_typical, power) do not apply there.
      - ff_high_rc
      - ss_hot
    * - osc_1m frequency, amplitude I
-     - 1.259 MHz, 144.2 mV
-     - 1.331 MHz, 150.3 mV
-     - 0.762 MHz, 143.0 mV
-     - 0.759 MHz, 146.1 mV
+     - 1.242 MHz, 144.0 mV
+     - 1.326 MHz, 149.4 mV
+     - 0.751 MHz, 143.3 mV
+     - 0.754 MHz, 145.7 mV
    * - osc_1m phase error, THD of I
-     - -0.29 deg, 0.65%
-     - -0.57 deg, 1.12% (missed)
-     - -0.23 deg, 1.14% (missed)
-     - -0.50 deg, 0.42%
+     - -0.26 deg, 0.63%
+     - -0.30 deg, 0.29%
+     - -0.27 deg, 0.89%
+     - -0.25 deg, 0.50%
    * - osc_4m frequency, amplitude I
-     - 5.130 MHz, 144.9 mV
-     - no value: out_i clipped (lower peak 92.1% of the fundamental)
-     - 3.106 MHz, 144.6 mV
-     - 3.087 MHz, 146.2 mV
+     - 5.060 MHz, 144.4 mV
+     - 5.419 MHz, 149.2 mV
+     - 3.060 MHz, 144.8 mV
+     - 3.067 MHz, 146.0 mV
    * - osc_4m phase error, THD of I
-     - 0.43 deg, 0.27%
-     - no value
-     - 0.24 deg, 0.20%
-     - 0.20 deg, 0.12%
+     - 0.54 deg, 0.26%
+     - 0.39 deg, 0.32%
+     - 0.29 deg, 0.23%
+     - 0.25 deg, 0.23%
+   * - osc_4m settling
+     - 6.5 us
+     - 8.2 us
+     - 11.1 us
+     - 7.0 us
    * - range_switch ratio
      - 4.070
-     - no value (clipped)
-     - 4.072
-     - 4.063
+     - 4.080
+     - 4.071
+     - 4.065
    * - conveyor pole, Zout
-     - 256 MHz, 0.52 MOhm
-     - 57.9 MHz (missed), 1.11 MOhm
-     - 127 MHz, 0.95 MOhm
-     - 421 MHz, 0.99 MOhm
+     - 205 MHz, 8.1 MOhm
+     - 402 MHz, 14.1 MOhm
+     - 92.1 MHz, 20.1 MOhm
+     - 329 MHz, 16.4 MOhm
    * - follower loop phase margin
-     - 55.1 deg
-     - 47.2 deg
-     - 62.8 deg
-     - 60.8 deg
+     - 54.8 deg
+     - 46.5 deg
+     - 62.4 deg
+     - 60.5 deg
    * - rail loop phase margin
      - 65.0 deg
-     - 58.9 deg
-     - 67.0 deg
-     - 58.3 deg
+     - 56.6 deg
+     - 65.5 deg
+     - 56.6 deg
+   * - servo output resistance at 1 MHz
+     - 35.0 MOhm
+     - 46.9 MOhm
+     - 31.0 MOhm
+     - 47.7 MOhm
    * - bias start
+     - 0.16 us
+     - 0.11 us
+     - 0.08 us
      - 0.14 us
-     - 0.10 us
-     - 0.07 us
-     - 0.12 us
 
-Two cases fail and are listed in signoff/pending. At ss_cold_low_rc the
-4 MHz tone first dies to 23 mV after enable, regrows from 14 us, and then
-latches near 387 mV with clipped peaks, as the schematic core does at tt:
-with the node capacitance low and the conveyors slow, the range needs more
-loss than the loss tail's headroom gives (a 4:1 loss tail settled the
-schematic case at tt at 152 mV, but it moves the presets, and was not
-taken). thd_1m misses at ss_cold_low_rc and ff_high_rc, as it nearly does
-at slow_cold, from the Z output resistance that varies over the swing.
+Every bench gives its figures at every crossing, and the 4 MHz range now
+settles at ss_cold_low_rc, where an earlier revision latched near 387 mV
+(section 2). One case misses a row and is listed in signoff/pending: at
+ff_high_rc the conveyor pole reads 92.1 MHz, worst at Y = 0.4 V (2.49 deg
+of lag at 4 MHz on the Z+ path), against 115 MHz, a figure that the
+specification sets for the slow and cold corner. The earlier revision read
+127 MHz there; the cause of the drop is not isolated. The follower loop's
+46.5 deg at ss_cold_low_rc is close to its 45 deg.
 
 
 6 Two hundred mismatch samples
 ------------------------------
 
 ``make mismatch200`` ran osc_4m and osc_1m at tt with 200 fixed-seed
-mismatch samples each, on the extracted core, on 2026-12-25 at the revision
-that carries this section. Every sample started and gave figures; none
-failed to start or to settle.
+mismatch samples each, on the extracted core, on 2026-12-25 at revision
+1ba7419. That revision is older than the boosted Z cascodes, the wider
+sense mirror, the wider loss pairs and the offset servo, and the run was
+not repeated after them (signoff/pending), so the figures below are of the
+earlier circuit. Every sample started and gave figures; none failed to
+start or to settle.
 
 .. list-table:: 200 mismatch samples at tt, extracted core
    :header-rows: 1

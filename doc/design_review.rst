@@ -16,7 +16,7 @@ the clean-clone CI run of the first circuit (2026-12-24), on the schematic
 netlists at the typical corner unless a corner is named; those figures are
 kept as they were read. Where a later change moved them, the present figure,
 from the extracted core, is in the table of results of README.md and, for
-R16 to R22, in the third table.
+R16 to R23, in the third table.
 
 The first review found the following faults.
 
@@ -173,13 +173,13 @@ extracted in every bench, at the revision that carries this table.
      - A push-pull X stage: the sink is driven in antiphase from half the
        follower current (a full copy rang at 110 MHz to 128 MHz), and Z+
        copies both the follower and the sink, Z- is the sink drive's
-       current less 1.5 copies of the follower's. The Z- sink is trimmed
-       1.7% for the systematic error that was left, whose cause is not
-       isolated (a trim, not a fix at the cause).
-     - ccii_port, osc_1m, extracted: Z offsets 0.21 uA to 0.42 uA at
-       slow_cold; node offsets 5 mV to 24 mV at fast_hot in the 1 MHz
-       range; thd_1m 0.93% worst (slow_cold, met). conveyor_ring reads
-       5e-05 mV.
+       current less 1.5 copies of the follower's. Every device on the Z-
+       mirror's gate has 4 um fingers and the Z- cascode is held at the
+       drain voltage of the mirror input, which removed the trim that an
+       earlier revision needed.
+     - ccii_port, extracted: Z offsets -0.21 uA to -0.87 uA and +0.09 uA
+       to +0.47 uA over the three corners; thd_1m 0.65% worst (met).
+       conveyor_ring reads 5e-05 mV.
    * - R17
      - At fast_hot and Y = 0.4 V, Rx read -264 Ohm and -1303 Ohm, the Z
        gain 1.012 with 3.3 deg to 3.7 deg of lag; the pole 32 MHz at ff
@@ -191,9 +191,11 @@ extracted in every bench, at the revision that carries this table.
        low-density load, the PMOS cascode diode resized. ccii_loop breaks
        the loop at 0.4 V, 0.6 V and 0.8 V on both banks.
      - ccii_port, ccii_loop, extracted: rx_switch_1m 226 Ohm and
-       rx_switch_4m 100 Ohm at fast_hot (met), phase margin 56.1 deg
-       worst (met). conveyor_pole 100.8 MHz at slow_cold and
-       conveyor_zout 0.50 MOhm stay open.
+       rx_switch_4m 100 Ohm at fast_hot, phase margin 55.7 deg worst.
+       The nfet Z cascodes are now boosted and the pfet side has a second
+       cascode, so conveyor_zout reads 10.2 MOhm (fast_hot); the sense
+       mirror is wider, so the follower keeps its Vds at Y = 0.8 V and
+       conveyor_pole reads 215.6 MHz at slow_cold. All met.
    * - R18
      - The amplitude followed mobility, 150 mV to 222 mV.
      - serious
@@ -221,27 +223,41 @@ extracted in every bench, at the revision that carries this table.
        latch when a start overshoots far enough to leave the loss tail
        without headroom; the beta-independent setpoint and the presets
        keep the start below that.
-     - osc_4m, 20 samples, extracted: 132.3 mV to 161.2 mV (met). On the
-       schematic core the 4 MHz range still latches at tt (291 mV), kept
-       in the design notes.
+     - osc_4m, 20 samples, extracted: 131.8 mV to 157.4 mV (met). The
+       cause of the schematic core's latch at tt is in R23.
    * - R21
      - Imbalance +1.5% at tt with no mismatch, 5.39% at 3 sigma.
      - serious
      - The push-pull stage removes the Z+ against Z- difference in
        standing current, and the Z- trim the rest of it.
-     - osc_4m, extracted: +0.28% at tt with no mismatch;
-       mismatch_imbalance_4m 3.32% at 3 sigma of 20 samples (met, short
-       of the 2% aimed at).
+     - osc_4m, extracted: mismatch_imbalance_4m 3.21% at 3 sigma of 20
+       samples (met, short of the 2% aimed at).
    * - R22
      - Each node's DC offset is the other stage's Z offset current times
        its resistor, up to 162 mV in the 1 MHz range under mismatch.
      - serious
-     - The push-pull stage removes the systematic part. The offset servo
-       is not built yet.
-     - mismatch_amplitude_i_1m and _q_1m, 20 samples, extracted: 130.8 mV
-       to 161.1 mV, every sample (met). But the node offsets of those
-       samples, read from each sample's run, reach -131 mV to +175 mV in
-       the 1 MHz range (-33 mV to +43 mV in the 4 MHz range), so node
-       amplitude plus offset exceeds the 0.2 V budget, and THD of I
-       reaches 1.28% in one sample (THD is judged at the corners only).
-       Open (signoff/pending, z_offset_servo).
+     - The push-pull stage removes the systematic part. An offset servo
+       on each node integrates the node's mean against the rail and trims
+       the other node's current; its loop crosses at 13.6 kHz in the
+       1 MHz range and 3.4 kHz in the 4 MHz range.
+     - osc_1m and osc_4m, 20 samples, extracted: node offsets -10.6 mV
+       to +7.1 mV (1 MHz range, 16.3 mV at mean and 3 sigma) and
+       -23.7 mV to +4.7 mV (4 MHz range, 24.8 mV), so node amplitude plus
+       offset stays within 0.2 V; THD of I 0.82% worst over the samples;
+       mismatch amplitude rows 131.8 mV to 157.4 mV (met). servo_zout
+       reads 35.7 MOhm at 1 MHz (zservo_port). The 200-sample run was
+       not repeated with the servo (signoff/pending).
+   * - R23
+     - At ss, 1.71 V, -40 C with low R and C the 4 MHz start overshot and
+       latched near 387 mV, and the schematic core latched at tt
+       (240 mV to 291 mV). The loss pair's Vsg of about 1.05 V over the
+       0.6 V rail left the loss tail in triode (-168 mV, 1.9 uA against
+       13 uA asked) with the OTA at its rail.
+     - serious
+     - Loss and gain pairs twice as wide on half the tail current, loss
+       tail 3:2 with the ctrl diode, so the loss per ctrl current and the
+       presets are unchanged.
+     - make crossings and osc_4m on the schematic core at tt: the 4 MHz
+       range settles at ss_cold_low_rc and at 148.6 mV on the schematic
+       core. A disturbance that takes the tone near 400 mV still latches
+       it when slow and cold (signoff/pending).

@@ -2,7 +2,7 @@
 
 Melquad is a transistor-level quadrature sine source on SKY130. It gives I and Q tones at 1 MHz or 4 MHz, selected by a pin, for the calibration of I/Q imbalance in a low-IF receiver. It is a two-CCII quadrature oscillator: two lossless integrators in a loop with one inversion, each a conveyor driving a switched resistor bank and integrating its Z current on a MIM capacitor. A signed loss transconductance, applied equally on node I and node Q, sets the amplitude. Because the loss leads both nodes by the same angle, the conveyors' common excess phase cancels and only the difference between the two stages appears as quadrature error.
 
-Every analog block is transistors. The core (both conveyors, both resistor banks and both integrating capacitors) is drawn in Magic as one common-centroid leaf, and every bench of the whole circuit simulates its extracted netlist. Two conveyor rows (the pole at slow_cold and the Z output resistance) are still open, and so are the node offset budget under mismatch and two cases at the crossing corners, each listed with its figure in signoff/pending. The squarer, the sequencer and the Python model are still to come.
+Every analog block is transistors. The core (both conveyors, both resistor banks and both integrating capacitors) is drawn in Magic as one common-centroid leaf, and every bench of the whole circuit simulates its extracted netlist. Every transistor row of the specification is met on the extracted core at the three corners. A latched state of the amplitude loop that a large disturbance reaches when slow and cold, the conveyor pole at one crossing corner and the 200-sample mismatch run, which was not repeated after the last changes, are listed in signoff/pending. The squarer, the sequencer and the Python model are still to come.
 
 ## 1 Block diagram
 
@@ -22,6 +22,7 @@ The signal path runs through the two conveyor stages and back, as the following 
             |     Z+ |---> vcm            +---- loss_gm Q
             +--------+                    +---- buffer -------> out_q
 
+   node_i, node_q --> zservo I, Q (offset servo, each trims the other node's current)
    out_i, out_q --> rectifier I, Q --> agc_ota (filter, preset, start gear) --> ctrl --> loss_gm I and Q
    en, iref --> bias (beta multiplier, bias-ready delay)
    vref --> cm_rail (servoed flipped-voltage follower) --> vcm, 0.6 V
@@ -45,46 +46,47 @@ The ready and clk_i pins come with the sequencer and squarer, which are not buil
 
 ## 3 Results
 
-The extracted column is the worst figure over the three corners (tt, slow_cold, fast_hot) unless a corner is named, from the spec table of `signoff run signoff/melquad.toml --only spec` of 2026-12-25 on the revision that carries this table, with the drawn core extracted (Magic, capacitance only) in every bench; the conveyor rows on the core alone come from `signoff run signoff/melquad_core.toml` of the same day. Mismatch rows use 20 fixed-seed samples at tt. The schematic column is from the configuration that `make schematic` writes (build/melquad_schematic.toml, every bench on the schematic core), run by `signoff sim` one bench at one corner a run on the same day and design, except the conveyor port rows: `signoff sim` rewrites the port bench's internal net names to their extracted form even with the layout key left out, so those schematic figures come from the same deck with the schematic's net names, run by ngspice outside the sign-off. The full clean-clone CI run of the same revision is recorded in the closing note of this work.
+The figures below are the worst over the three corners (tt, slow_cold, fast_hot) unless a corner is named, from the spec table of `signoff run signoff/melquad.toml --only spec` of 2026-12-25 on the design revision that carries this table, with the drawn core extracted (Magic, capacitance only) in every bench. Mismatch rows use 20 fixed-seed samples at tt. The schematic column of earlier revisions was not rerun on this one (`make schematic` was not run after the conveyor, loss and servo changes), so it is left out. On the schematic core, osc_4m at tt was run once on the way (before the servo was added) and settled at 148.6 mV, where the earlier loss cell latched at 291 mV.
 
-| Row | Limit | Schematic | Extracted | Status |
-|---|---|---|---|---|
-| frequency_1m_typical | 0.95 to 1.05 MHz | 1.058 MHz | 0.994 MHz | met |
-| frequency_4m_typical | 3.8 to 4.2 MHz | 4.266 MHz | 4.057 MHz | met |
-| frequency_1m | 0.7 to 1.4 MHz | 0.849 to 1.353 MHz | 0.803 to 1.262 MHz | met |
-| frequency_4m | 2.8 to 5.6 MHz | no value at slow_cold (clipped), 5.461 MHz fast_hot | 3.266 to 5.152 MHz | met |
-| phase_error_1m | within 3 deg | -0.30 deg | -0.75 deg (slow_cold) | met |
-| phase_error_4m | within 3 deg | 1.14 deg (fast_hot), no value at slow_cold | 0.42 deg (fast_hot) | met |
-| phase_error_4m_typical (goal) | within 1.5 deg | 0.98 deg | 0.29 deg | met |
-| mismatch_phase_4m | within 3 deg, 3 sigma | not run | 0.72 deg | met |
-| mismatch_imbalance_4m | within 4%, 3 sigma | not run | 3.32% | met |
-| range_ratio | 3.84 to 4.16 | 4.028 to 4.029, no value at slow_cold | 4.065 to 4.078 | met |
-| thd_1m | 1% | 0.75% | 0.93% (slow_cold) | met |
-| thd_4m | 1% | 1.19% tt (latched, below) | 0.22% | met |
-| settle_1m, settle_4m | 40 us | 9.1 us, 8.4 us | 10.0 us, 9.2 us | met |
-| amplitude_i_1m, amplitude_q_1m | 120 to 200 mV | 142 to 149 mV | 142 to 148 mV | met |
-| amplitude_i_4m, amplitude_q_4m | 120 to 200 mV | 291 mV at tt (latched), 146 to 148 mV fast_hot | 144 to 149 mV | met |
-| amplitude_loop_1m, amplitude_loop_4m | 2% | 0.02%, 0.04% | 0.02%, 0.02% | met |
-| power_1m, power_4m | 4 mW at tt | 2.33 mW | 2.33 mW | met |
-| conveyor_pole | 115 MHz | 63 MHz (slow_cold) | 100.8 MHz (slow_cold), 316 MHz tt | open |
-| conveyor_zout | 5 MOhm | 0.51 MOhm | 0.50 MOhm (fast_hot) | open |
-| rx_switch_1m | 300 Ohm | 174 Ohm | 226 Ohm (fast_hot) | met |
-| rx_switch_4m | 300 Ohm | not printed | 100 Ohm (fast_hot) | met |
-| conveyor_phase_margin | 45 deg | 64.2 deg | 56.1 deg | met |
-| cm_rail_phase_margin | 45 deg | 59.8 deg | 56.3 deg | met |
-| bias_startup | 2 us | 0.18 us | 0.09 us | met |
-| mismatch_amplitude_i_1m, _q_1m (project rows) | 120 to 200 mV, every sample | not run | 130.8 to 161.1 mV | met |
-| mismatch_amplitude_i_4m, _q_4m (project rows) | 120 to 200 mV, every sample | not run | 132.3 to 161.2 mV | met |
-| conveyor_ring (project row) | 1 mV | not run | 5e-05 mV | met |
-| core_conveyor_pole (core alone) | 115 MHz | | 100.8 MHz (slow_cold) | open |
+| Row | Limit | Extracted | Status |
+|---|---|---|---|
+| frequency_1m_typical | 0.95 to 1.05 MHz | 0.984 MHz | met |
+| frequency_4m_typical | 3.8 to 4.2 MHz | 4.017 MHz | met |
+| frequency_1m | 0.7 to 1.4 MHz | 0.800 to 1.244 MHz | met |
+| frequency_4m | 2.8 to 5.6 MHz | 3.260 to 5.073 MHz | met |
+| phase_error_1m | within 3 deg | -0.28 deg (fast_hot) | met |
+| phase_error_4m | within 3 deg | 0.52 deg (fast_hot) | met |
+| phase_error_4m_typical (goal) | within 1.5 deg | 0.36 deg | met |
+| mismatch_phase_4m | within 3 deg, 3 sigma | 0.70 deg | met |
+| mismatch_imbalance_4m | within 4%, 3 sigma | 3.21% | met |
+| range_ratio | 3.84 to 4.16 | 4.071 to 4.079 | met |
+| thd_1m | 1% | 0.65% (fast_hot) | met |
+| thd_4m | 1% | 0.34% (slow_cold) | met |
+| settle_1m, settle_4m | 40 us | 12.5 us, 9.0 us | met |
+| amplitude_i_1m, amplitude_q_1m | 120 to 200 mV | 143.9 to 148.2 mV | met |
+| amplitude_i_4m, amplitude_q_4m | 120 to 200 mV | 144.2 to 148.1 mV | met |
+| amplitude_loop_1m, amplitude_loop_4m | 2% | 0.02%, 0.04% | met |
+| power_1m, power_4m | 4 mW at tt | 2.58 mW | met |
+| conveyor_pole | 115 MHz | 215.6 MHz (slow_cold) | met |
+| conveyor_zout | 5 MOhm | 10.2 MOhm (fast_hot) | met |
+| rx_switch_1m | 300 Ohm | 226 Ohm (fast_hot) | met |
+| rx_switch_4m | 300 Ohm | 100 Ohm (fast_hot) | met |
+| conveyor_phase_margin | 45 deg | 55.7 deg (fast_hot) | met |
+| cm_rail_phase_margin | 45 deg | 55.8 deg (slow_cold) | met |
+| bias_startup | 2 us | 0.11 us | met |
+| mismatch_amplitude_i_1m, _q_1m (project rows) | 120 to 200 mV, every sample | 131.8 to 157.4 mV | met |
+| mismatch_amplitude_i_4m, _q_4m (project rows) | 120 to 200 mV, every sample | 131.8 to 157.4 mV | met |
+| conveyor_ring (project row) | 1 mV | 5e-05 mV | met |
+| servo_zout (project row) | 20 MOhm | 35.7 MOhm (fast_hot) | met |
+| core_conveyor_pole (core alone, `signoff run signoff/melquad_core.toml`) | 115 MHz | 215.6 MHz (slow_cold) | met |
 
-On the schematic core, whose nodes lack the 0.2 pF of drawn wiring, the 4 MHz range latches at 291 mV at tt and clips at slow_cold: the loss runs out of headroom there. The extracted core, which is what is signed off, regulates at every corner and in every mismatch sample. The extracted core also reads a far higher conveyor pole than the schematic (316 MHz against 99 MHz at tt); the cause is not found yet. doc/design_notes.rst keeps both, with each design failure met and its fix.
+The node offsets of the same 20 mismatch samples, read from each sample's run, are -10.6 mV to +7.1 mV in the 1 MHz range and -23.7 mV to +4.7 mV in the 4 MHz range, with the offset servo on each node. The model and logic rows wait for those parts. doc/design_notes.rst keeps each design failure met and its fix.
 
-The core is 753.8 um by 95.0 um, 71611 um2 (LVS of `signoff run signoff/melquad_core.toml`), with DRC clean in both decks and LVS matching:
+The core is 891.9 um by 96.0 um, 85619 um2 (LVS of `signoff run signoff/melquad_core.toml`), with DRC clean in both decks and LVS matching:
 
 ![melquad_core layout](doc/melquad_core.png)
 
-The runs at the four crossing corners (`make crossings`) and the 200-sample mismatch run (`make mismatch200`), both on the extracted core, are recorded in doc/design_notes.rst, sections 5 and 6. The model and logic rows wait for those parts. The open items, each with its figure and reason, are listed in signoff/pending, which CI prints.
+The runs at the four crossing corners (`make crossings`) and the 200-sample mismatch run (`make mismatch200`), both on the extracted core, are recorded in doc/design_notes.rst, sections 5 and 6; the crossings were run on this design revision, the 200-sample run on an earlier one and not repeated since. The open items, each with its figure and reason, are listed in signoff/pending, which CI prints.
 
 ## 4 Use
 
