@@ -12,7 +12,7 @@ CORNER   ?= tt
 PYTHON   ?= python3
 JOBS     ?= $(shell nproc)
 CROSSING := ff_lowsupply,ss_cold_low_rc,ff_high_rc,ss_hot
-BENCHES  := osc_1m osc_4m range_switch ccii_port ccii_loop cm_rail_loop bias_start zservo_port
+BENCHES  := osc_1m osc_4m range_switch ccii_port ccii_ring ccii_loop cm_rail_loop bias_start zservo_port
 
 .PHONY: all schematics netlists layout picture bench tests signoff signoff-core check ci crossings mismatch200 schematic clean
 

@@ -36,14 +36,9 @@ xcore y1 x1 x1 zp1 zn1 y2 x2 x2 zp2 zn2 node_i node_q vcm range_hi pb nb vdd_cor
 
 * Y inputs, each from its own source so that one stage carries the stimulus
 Vy1     y1_dc    0         dc 0.6 ac 0
-Vst1    y1_src   y1_dc     pwl(0 0 100n 0 101n 20m)
-Ry1     y1       y1_src    1k
+Ry1     y1       y1_dc     1k
 Vy2     y2_dc    0         dc 0.6 ac 0
-Vst2    y2_src   y2_dc     pwl(0 0 100n 0 101n 20m)
-Ry2     y2       y2_src    1k
-
-* The step sources are zero in every analysis but the transient, where they
-* step both Y inputs by 20 mV so that a stage that rings shows it.
+Ry2     y2       y2_dc     1k
 
 * Z outputs held at the test voltage, the sources read the Z currents
 Vzp1    zp1      0         dc 0.6 ac 0
@@ -94,10 +89,14 @@ let izp_dc_ua    = 0
 let izn_dc_ua    = 0
 let tail_vsd_v   = 1e9
 let supply_ua    = 0
-let ring_mv      = 0
 
 * -----------------------------------------------------------------------------
-* Sweep range, stage, Y and Z
+* Sweep range, Y and Z, then each stage. Both stages sit at the same bias, so
+* one operating point serves both, and one AC run (points 1 kHz, 2 MHz and
+* 4 MHz; ngspice gives a single point for lin 2) gives the Rx, the Z gains and
+* the excess phase. The drawn resistors
+* are a circuit of their own, driven by Vdraw in every AC run, so their
+* current is read from the same run.
 * -----------------------------------------------------------------------------
 
 foreach range 1 0
@@ -107,28 +106,21 @@ foreach range 1 0
     alter vrange dc = 0
   end
 
-  foreach stage 1 2
-    foreach vy 0.4 0.6 0.8
-      foreach vz 0.4 0.6 0.8
-        alter vy1 dc = $vy
-        alter vy2 dc = $vy
-        alter vzp1 dc = $vz
-        alter vzn1 dc = $vz
-        alter vzp2 dc = $vz
-        alter vzn2 dc = $vz
+  foreach vy 0.4 0.6 0.8
+    foreach vz 0.4 0.6 0.8
+      alter vy1 dc = $vy
+      alter vy2 dc = $vy
+      alter vzp1 dc = $vz
+      alter vzn1 dc = $vz
+      alter vzp2 dc = $vz
+      alter vzn2 dc = $vz
+      * drawn resistance at the same bias, since res_high_po moves by about
+      * 1% over 0.2 V to its body
+      alter vdraw dc = $vy
 
-        * drawn resistance of the selected range at the same bias, since
-        * res_high_po moves by about 1% over 0.2 V to its body
-        alter vdraw dc = $vy
-        ac lin 1 1k 1k
-        if $range = 1
-          let const.r_drawn = abs(real(1 / i(vhi)))
-        else
-          let const.r_drawn = abs(real(1 / i(vlo)))
-        end
-
-        * operating point
-        op
+      * operating point, both stages
+      op
+      foreach stage 1 2
         if $stage = 1
           let izp = i(vzp1)
           let izn = i(vzn1)
@@ -173,21 +165,34 @@ foreach range 1 0
             end
           end
         end
+      end
 
-        * Y stimulus at low frequency, Rx and Z gains
+      foreach stage 1 2
+        * Y stimulus: Rx and Z gains at 1 kHz (point 0), and the excess phase
+        * of each Z path at 4 MHz (point 2). A net lead counts as a pole at
+        * the same frequency, since it costs the same phase.
         alter @vy{$stage}[acmag] = 1
-        ac lin 1 1k 1k
-        let ix = i(vcm)
-        if $stage = 1
-          let vin = v(y1)
-          let gzp = real(i(vzp1) / ix)
-          let gzn = real(-i(vzn1) / ix)
+        ac lin 3 1k 4meg
+        if $range = 1
+          let const.r_drawn = abs(real(1 / vhi#branch[0]))
         else
-          let vin = v(y2)
-          let gzp = real(i(vzp2) / ix)
-          let gzn = real(-i(vzn2) / ix)
+          let const.r_drawn = abs(real(1 / vlo#branch[0]))
         end
-        let rx = real((vin - v(vcm)) / ix) - const.r_drawn
+        let ix = vcm#branch[0]
+        if $stage = 1
+          let vin = y1[0]
+          let gzp = real(vzp1#branch[0] / ix)
+          let gzn = real(-vzn1#branch[0] / ix)
+          let hzp = vzp1#branch[2] / y1[2]
+          let hzn = -vzn1#branch[2] / y1[2]
+        else
+          let vin = y2[0]
+          let gzp = real(vzp2#branch[0] / ix)
+          let gzn = real(-vzn2#branch[0] / ix)
+          let hzp = vzp2#branch[2] / y2[2]
+          let hzn = -vzn2#branch[2] / y2[2]
+        end
+        let rx = real((vin - vcm[0]) / ix) - const.r_drawn
         echo "range $range stage $stage y $vy z $vz rx" $&rx "gzp" $&gzp "gzn" $&gzn
         if $range = 1
           if abs(rx) > abs(const.rx_4m_ohm)
@@ -205,17 +210,7 @@ foreach range 1 0
           let const.gain_zn = gzn
         end
 
-        * Y stimulus at 4 MHz, excess phase of each Z path. A net lead counts
-        * as a pole at the same frequency, since it costs the same phase.
         if $range = 1
-          ac lin 1 4meg 4meg
-          if $stage = 1
-            let hzp = i(vzp1) / v(y1)
-            let hzn = -i(vzn1) / v(y1)
-          else
-            let hzp = i(vzp2) / v(y2)
-            let hzn = -i(vzn2) / v(y2)
-          end
           let lag_zp = -cph(hzp)
           let lag_zn = -cph(hzn)
           let fp_zp = 4 / tan(abs(lag_zp) + 1e-9)
@@ -259,38 +254,6 @@ foreach range 1 0
 end
 
 * -----------------------------------------------------------------------------
-* Ringing: a 20 mV step on both Y inputs in each range at Y = Z = 0.4 V to
-* 0.8 V. A small-signal break of the follower loop leaves the loops inside the
-* stage closed, so a stage that oscillates is caught here, as the swing of X
-* that is left 0.9 us to 1.4 us after the step.
-* -----------------------------------------------------------------------------
-
-foreach range 1 0
-  if $range = 1
-    alter vrange dc = const.supply
-  else
-    alter vrange dc = 0
-  end
-  foreach vy 0.4 0.6 0.8
-    alter vy1 dc = $vy
-    alter vy2 dc = $vy
-    alter vzp1 dc = $vy
-    alter vzn1 dc = $vy
-    alter vzp2 dc = $vy
-    alter vzn2 dc = $vy
-    tran 0.2n 1.5u 0 0.2n
-    meas tran x1_hi max v(x1) from=1u to=1.5u
-    meas tran x1_lo min v(x1) from=1u to=1.5u
-    meas tran x2_hi max v(x2) from=1u to=1.5u
-    meas tran x2_lo min v(x2) from=1u to=1.5u
-    let ring = 500 * max(x1_hi - x1_lo, x2_hi - x2_lo)
-    if ring > const.ring_mv
-      let const.ring_mv = ring
-    end
-  end
-end
-
-* -----------------------------------------------------------------------------
 * Figures
 * -----------------------------------------------------------------------------
 
@@ -309,7 +272,7 @@ if failed = 0
   print pole_mhz pole_zp_mhz pole_zn_mhz
   print gain_zp gain_zn izp_dc_ua izn_dc_ua
   print zout_mohm zout_zp_mohm zout_zn_mohm
-  print tail_vsd_v supply_ua ring_mv
+  print tail_vsd_v supply_ua
 end
 .endc
 

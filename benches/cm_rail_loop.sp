@@ -52,11 +52,16 @@ Chold_i node_i   0        1
 Lhold_q node_q   vcm      1k
 Chold_q node_q   0        1
 
-* loss_gm and rectifier inputs, capacitance estimates until those cells exist
+* The loss pairs, rectifiers and offset servos are left out of this bench;
+* their gates load vcm as the estimates below.
 Cest_loss_i  vcm 0 100f
 Cest_loss_q  vcm 0 100f
 Cest_rect_i  vcm 0 50f
 Cest_rect_q  vcm 0 50f
+* each offset servo has one input gate on vcm (W = 6 um, L = 1 um, about 35 fF of
+* Cgs with its tail a current source) and its 10 fF wire estimate
+Cest_servo_i vcm 0 50f
+Cest_servo_q vcm 0 50f
 
 * rail impedance probe and conveyor load current
 Iprobe  0        vcm      dc 0 ac 0

@@ -11,7 +11,7 @@ XCC hc gn cap_mim_m3_1 W=13 L=13 ; Miller capacitor on internal nodes, so Z copi
 XRC h hc vss res_high_po_0p35 L=5 ; nulling resistor, about 1/gm of MNG
 XMNF pd h x vss nfet_01v8_lvt W=40 L=0.5 nf=8 ; X follower, low output resistance whatever the bank
 XMPDC pd pcas pds vdd pfet_01v8 W=60 L=1 nf=8 ; wide-swing cascode; wider ones (W = 200) load pds so that the cascoded diode peaks and the stage rings at Y = 0.4 V
-XMPD pds pd vdd vdd pfet_01v8_lvt W=45 L=0.5 nf=6 ; senses the follower current, lvt so the follower keeps 0.3 V of Vds
+XMPD pds pd vdd vdd pfet_01v8_lvt W=45 L=0.5 nf=6 ; senses the follower current; lvt and 45 um wide for a low Vsg, so the follower keeps its Vds at Y = 0.8 V when slow and cold
 XMPZP zpp pd vdd vdd pfet_01v8_lvt W=45 L=0.5 nf=6 ; Z+ copy of 40 uA plus Ix
 XMPZPC zpc pcas zpp vdd pfet_01v8 W=60 L=1 nf=8 ; Z+ cascode, matched to MPDC so that MPZP sees the sense diode's Vds
 XMPZPS zp pcas2 zpc vdd pfet_01v8_lvt W=30 L=0.5 nf=4 ; second cascode, lifts the Z+ pfet side above 10 MOhm, short for the pole at zpc
