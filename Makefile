@@ -94,7 +94,10 @@ crossings: netlists layout
 mismatch200: netlists layout
 	signoff sim $(CONFIG) osc_4m osc_1m --corner tt --samples 200 \
 	    -j $(JOBS) --out build/signoff/mismatch200 \
-	    > build/mismatch200.log 2>&1; status=$$?; cat build/mismatch200.log; exit $$status
+	    > build/mismatch200.log 2>&1; status=$$?; cat build/mismatch200.log; \
+	$(PYTHON) -m melquad.mismatch build/signoff/mismatch200/spec osc_4m osc_1m \
+	    > build/mismatch200_summary.txt; summary=$$?; cat build/mismatch200_summary.txt; \
+	test $$status -ne 0 && exit $$status; exit $$summary
 
 # The same configuration with the core's layout key left out, so that every
 # bench simulates the schematic core; used for the schematic column of the
