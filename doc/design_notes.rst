@@ -127,7 +127,9 @@ outside the project's benches at the three corners and Y = 0.4 V, 0.6 V and
        Z- is 60 uA less 1.5 times the follower current; the sense
        cascodes are back to W = 60 um. The standalone transient settles
        at all nine cases, and ccii_port now steps both Y inputs and
-       prints ring_mv (row conveyor_ring), 5e-05 mV at tt extracted.
+       prints ring_mv (row conveyor_ring), 5e-05 mV at tt extracted. The
+       step test has since moved to a bench of its own, ccii_ring, which
+       runs beside ccii_port and prints the same figure.
    * - At the bottom of the swing at fast_hot, Rx read -264 Ohm and
        -1303 Ohm and the Z gain 1.012 at Y = 0.4 V (first circuit).
      - Vds less Vdsat of each device at Y = 0.4 V and 0.8 V showed the

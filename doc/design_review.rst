@@ -229,7 +229,8 @@ extracted in every bench, at the revision that carries this table.
      - Imbalance +1.5% at tt with no mismatch, 5.39% at 3 sigma.
      - serious
      - The push-pull stage removes the Z+ against Z- difference in
-       standing current, and the Z- trim the rest of it.
+       standing current; 4 um fingers on every device of the Z- mirror
+       remove the rest, with no trim.
      - osc_4m, extracted: mismatch_imbalance_4m 3.21% at 3 sigma of 20
        samples (met, short of the 2% aimed at).
    * - R22
