@@ -31,12 +31,13 @@ Rlq acq 0 5k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save out_i out_q vdd vdd#branch xdut.node_i xdut.node_q xdut.vcm
+save out_i out_q vdd vdd#branch xdut.node_i xdut.node_q xdut.vcm xdut.ctrl
 tran 4n 70u 0 4n
 meas tran supply_a avg i(vdd) from=60u to=70u
 meas tran node_i_avg avg v(xdut.node_i) from=60u to=70u
 meas tran node_q_avg avg v(xdut.node_q) from=60u to=70u
 meas tran rail_avg avg v(xdut.vcm) from=60u to=70u
+meas tran ctrl_avg avg v(xdut.ctrl) from=60u to=70u
 let node_i_offset_mv = 1000 * (node_i_avg - rail_avg)
 let node_q_offset_mv = 1000 * (node_q_avg - rail_avg)
 print node_i_offset_mv node_q_offset_mv

@@ -15,8 +15,8 @@ xcore node_q x1 x1 node_i vcm node_i x2 x2 vcm node_q node_i node_q vcm range_hi
 + melquad_core
 
 * equal loss on both nodes, kicks of opposite sign
-xloss_i node_i vcm ctrl ready_n ready ready   iref vdd vss loss_gm
-xloss_q node_q vcm ctrl ready_n ready ready_n iref vdd vss loss_gm
+xloss_i node_i vcm ctrl range_hi ready_n ready ready   iref vdd vss loss_gm
+xloss_q node_q vcm ctrl range_hi ready_n ready ready_n iref vdd vss loss_gm
 
 * amplitude loop
 xrect_i out_i sense target step_p step_n iref vdd vss rectifier

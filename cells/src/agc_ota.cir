@@ -29,9 +29,9 @@ XCF cf vss cap_mim_m3_1 W=66 L=66 ; 9 pF loop integrator
 XMV ctrl filt deg vss nfet_01v8 W=2 L=1 nf=1 ; filter voltage to loss current
 XRD deg vss vss res_high_po_0p35 L=106 ; 100 kOhm degeneration, about 8 uA per V
 XMCD ctrl ctrl vdd vdd pfet_01v8 W=2 L=1 nf=1 ; ctrl diode, 2:3 with each loss_gm tail
-XMPA pa pi vdd vdd pfet_01v8 W=28 L=1 nf=2 ; 14 uA preset, 1 MHz range, just under the settled loss so the tone grows
-XMPB pb1 pi vdd vdd pfet_01v8 W=12 L=1 nf=2 ; 6 uA more in the 4 MHz range, which settles at more loss
-XMPS pa rhn pb1 vdd pfet_01v8 W=2 L=0.15 nf=1 ; on in the 4 MHz range
+XMPA pa pi vdd vdd pfet_01v8 W=12 L=1 nf=2 ; 6 uA preset, 4 MHz range, where the fixed loss carries most of the settled loss
+XMPB pb1 pi vdd vdd pfet_01v8 W=16 L=1 nf=2 ; 8 uA more in the 1 MHz range, 14 uA in all, just under its settled loss so the tone grows
+XMPS pa range_hi pb1 vdd pfet_01v8 W=2 L=0.15 nf=1 ; on in the 1 MHz range
 XMPE pre restart_n pa vdd pfet_01v8 W=4 L=0.15 nf=1 ; preset current flows only during a restart
 XMVP pre pre pdeg vss nfet_01v8 W=16 L=1 nf=8 ; eight copies of MV, so the preset tracks it at 1/8 of the current
 XRDP pdeg vss vss res_high_po_2p85 L=107.5 ; RD / 8
