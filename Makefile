@@ -107,9 +107,11 @@ build/melquad_schematic.toml: $(CONFIG)
 	awk '/^\[\[cell\]\]/ {skip = 1} skip && /^$$/ {skip = 0; next} /^mag_path/ {next} !skip' $< > $@
 
 schematic: netlists build/melquad_schematic.toml
-	signoff sim build/melquad_schematic.toml $(BENCHES) --corner tt,slow_cold,fast_hot \
-	    --samples 0 -j $(JOBS) --out build/signoff/schematic \
-	    > build/schematic.log 2>&1; status=$$?; cat build/schematic.log; exit $$status
+	signoff sim build/melquad_schematic.toml $(filter-out ccii_port,$(BENCHES)) \
+	    --corner tt,slow_cold,fast_hot --samples 0 -j $(JOBS) --out build/signoff/schematic \
+	    > build/schematic.log 2>&1; status=$$?; cat build/schematic.log; \
+	sh runs/schematic_port.sh build/signoff/schematic; port=$$?; \
+	test $$status -ne 0 && exit $$status; exit $$port
 
 clean:
 	rm -rf build

@@ -250,8 +250,34 @@ outside the project's benches at the three corners and Y = 0.4 V, 0.6 V and
        loss tail, wider pairs at 1:1, and a copy of the ctrl current
        drained from the gain tail were tried first and failed (latched,
        limit-cycled, or thd_1m 1.15% at slow_cold). A charge kick that
-       takes the tone near 400 mV still latches it at slow_cold and
-       ss_cold_low_rc, before and after the change (open).
+       takes the tone near 400 mV still latched it at slow_cold and
+       ss_cold_low_rc, before and after the change (next row).
+   * - A charge kick of 2 pC on node I at 30 us, which takes the 4 MHz
+       tone near 400 mV, held it there at slow_cold and ss_cold_low_rc
+       (extracted); on the schematic core, whose conveyor pole is lower,
+       the start alone latched at slow_cold, at 428 mV at out_i
+       (``make schematic``, osc_4m and range_switch).
+     - At that amplitude the loss pair switches fully, so its loss falls
+       as its tail current over the amplitude, and the tail, which sits a
+       Vsg over the rail while the node is high, is starved to a few uA.
+       The loss that the pair can give there is less than the 3 uS to
+       4 uS that the 4 MHz range needs when slow and cold, so the tone
+       stays up.
+     - A fixed loss in the 4 MHz range, as the architecture allows: a
+       300 kOhm res_high_po from each node to the rail through an nfet
+       switch on range_hi, 3.3 uS that stays linear at any amplitude, so
+       the loop only trims. The 4 MHz preset falls from 20 uA to 6 uA and
+       the 1 MHz preset stays at 14 uA. First attempt, 400 kOhm with a
+       10 uA preset: the schematic core at slow_cold took 45 us to come
+       back from the kick (370 mV for 40 us), and the 4 MHz start at
+       ss_cold_low_rc dipped to 76 mV. With 300 kOhm, presets of 10, 12
+       and 14 uA dipped to 31, 14 and 7 mV there, 8 uA to 70 mV and 6 uA
+       to 111 mV, so 6 uA is taken. The kick now decays within 2.5 us at
+       tt, slow_cold, fast_hot and the four crossings (extracted) and
+       within 7.5 us on the schematic core at slow_cold. The kick is an
+       ngspice run of the osc_4m deck with a current pulse added inside
+       the melquad subcircuit, outside the benches, since a bench can
+       reach no internal node.
    * - Node offsets under mismatch reached -131 mV to +175 mV in the
        1 MHz range (20 samples at tt, extracted), so node amplitude plus
        offset exceeded the 0.2 V budget.
@@ -274,6 +300,12 @@ outside the project's benches at the three corners and Y = 0.4 V, 0.6 V and
        node (-2.8% frequency), no filter on the iref line (-2% frequency
        from its ripple), a filter that had not settled at release
        (280 mV offsets), and a 250 kHz second pole (thd_1m 1.05%).
+   * - cm_rail_loop judged the rail with the loss pairs' and rectifiers'
+       gates on vcm but not the offset servos' (one W = 6 um, L = 1 um
+       input gate each), so its margin was read on too light a load.
+     - The servos were added after the bench's load estimates were set.
+     - Two 50 fF estimates, one for each servo. cm_rail_phase_margin
+       reads 53.9 deg at slow_cold (was 55.8 deg), extracted, met.
 
 3 Deviations from the plan
 --------------------------
@@ -292,7 +324,7 @@ there.
    * - lvt sense mirrors
      - Plain pfets have no headroom at the slow corner. The imbalance
        budget assumed no lvt devices in mirrors; mismatch_imbalance_4m is
-       met at 3.32% at 3 sigma of 20 samples (extracted), short of the 2%
+       met at 3.21% at 3 sigma of 20 samples (extracted), short of the 2%
        aimed at.
    * - Boosted nfet cascodes and a second pfet cascode on each Z output
      - The specification's conveyor has cascoded Z mirrors. Single
@@ -330,50 +362,55 @@ The typical-corner rows (frequency_*_typical, power) do not apply there.
      - ff_high_rc
      - ss_hot
    * - osc_1m frequency, amplitude I
-     - 1.242 MHz, 144.0 mV
-     - 1.326 MHz, 149.4 mV
-     - 0.751 MHz, 143.3 mV
-     - 0.754 MHz, 145.7 mV
+     - 1.239 MHz, 144.0 mV
+     - 1.323 MHz, 149.4 mV
+     - 0.749 MHz, 143.3 mV
+     - 0.752 MHz, 145.7 mV
    * - osc_1m phase error, THD of I
      - -0.26 deg, 0.63%
      - -0.30 deg, 0.29%
      - -0.27 deg, 0.89%
      - -0.25 deg, 0.50%
    * - osc_4m frequency, amplitude I
-     - 5.060 MHz, 144.4 mV
-     - 5.419 MHz, 149.2 mV
-     - 3.060 MHz, 144.8 mV
-     - 3.067 MHz, 146.0 mV
+     - 5.053 MHz, 143.0 mV
+     - 5.412 MHz, 148.5 mV
+     - 3.055 MHz, 143.1 mV
+     - 3.062 MHz, 145.0 mV
    * - osc_4m phase error, THD of I
      - 0.54 deg, 0.26%
-     - 0.39 deg, 0.32%
-     - 0.29 deg, 0.23%
+     - 0.40 deg, 0.27%
+     - 0.30 deg, 0.25%
      - 0.25 deg, 0.23%
-   * - osc_4m settling
-     - 6.5 us
-     - 8.2 us
-     - 11.1 us
-     - 7.0 us
+   * - osc_4m settling, envelope error 30 us after enable
+     - 6.2 us, 0.10%
+     - 7.5 us, 0.25%
+     - 11.1 us, 1.03%
+     - 3.7 us, 0.28%
    * - range_switch ratio
-     - 4.070
-     - 4.080
+     - 4.075
+     - 4.086
+     - 4.076
      - 4.071
-     - 4.065
    * - conveyor pole, Zout
      - 205 MHz, 8.1 MOhm
      - 402 MHz, 14.1 MOhm
      - 92.1 MHz, 20.1 MOhm
      - 329 MHz, 16.4 MOhm
+   * - conveyor ringing (ccii_ring)
+     - 0 mV
+     - 5e-05 mV
+     - 0 mV
+     - 0 mV
    * - follower loop phase margin
      - 54.8 deg
      - 46.5 deg
      - 62.4 deg
      - 60.5 deg
    * - rail loop phase margin
-     - 65.0 deg
-     - 56.6 deg
-     - 65.5 deg
-     - 56.6 deg
+     - 64.0 deg
+     - 55.1 deg
+     - 64.2 deg
+     - 55.0 deg
    * - servo output resistance at 1 MHz
      - 35.0 MOhm
      - 46.9 MOhm
@@ -385,26 +422,26 @@ The typical-corner rows (frequency_*_typical, power) do not apply there.
      - 0.08 us
      - 0.14 us
 
-Every bench gives its figures at every crossing, and the 4 MHz range now
-settles at ss_cold_low_rc, where an earlier revision latched near 387 mV
+Every bench gives its figures at every crossing, and the 4 MHz range
+settles at each of them, with the fixed loss of the 4 MHz range in place
 (section 2). One case misses a row and is listed in signoff/pending: at
 ff_high_rc the conveyor pole reads 92.1 MHz, worst at Y = 0.4 V (2.49 deg
 of lag at 4 MHz on the Z+ path), against 115 MHz, a figure that the
-specification sets for the slow and cold corner. The earlier revision read
-127 MHz there; the cause of the drop is not isolated. The follower loop's
-46.5 deg at ss_cold_low_rc is close to its 45 deg.
-
+specification sets for the slow and cold corner. A revision before the
+boosted Z cascodes read 127 MHz there; the cause of the drop is not
+isolated. The follower loop's 46.5 deg at ss_cold_low_rc is close to its
+45 deg. The envelope at ff_high_rc is still 1.03% (4 MHz) and 1.36%
+(1 MHz) off its final value 30 us after enable, though it settles within
+10% by 11.1 us.
 
 6 Two hundred mismatch samples
 ------------------------------
 
 ``make mismatch200`` ran osc_4m and osc_1m at tt with 200 fixed-seed
-mismatch samples each, on the extracted core, on 2026-12-25 at revision
-1ba7419. That revision is older than the boosted Z cascodes, the wider
-sense mirror, the wider loss pairs and the offset servo, and the run was
-not repeated after them (signoff/pending), so the figures below are of the
-earlier circuit. Every sample started and gave figures; none failed to
-start or to settle.
+mismatch samples each, on the extracted core, on 2026-12-25 at the design
+revision that carries this section, and printed the spread below
+(melquad/mismatch.py; sigma is the sample standard deviation). Every sample
+started, settled and gave figures; none failed.
 
 .. list-table:: 200 mismatch samples at tt, extracted core
    :header-rows: 1
@@ -414,27 +451,32 @@ start or to settle.
      - 4 MHz range
      - 1 MHz range
    * - Phase error, mean and sigma
-     - 0.30 deg, 0.11 deg (0.62 deg at 3 sigma)
-     - -0.45 deg, 0.42 deg (-2.72 deg to 0.67 deg)
+     - 0.38 deg, 0.12 deg (0.73 deg at mean and 3 sigma)
+     - -0.19 deg, 0.42 deg (-1.45 deg to 1.06 deg)
    * - Imbalance, mean and sigma
-     - 1.01%, 0.83% (3.49% at 3 sigma)
-     - 0.76%, 1.19% (-4.51% to 3.75%)
+     - 0.22%, 1.03% (-2.87% to 3.31% at mean and 3 sigma)
+     - -0.21%, 1.10% (-3.50% to 3.07%)
    * - Amplitude of I and Q
-     - 124.0 mV to 168.1 mV
-     - 122.3 mV to 167.6 mV
-   * - THD of I
-     - 0.03% to 0.75%
-     - 0.24% to 4.56%, over 1% in 28 samples
+     - 124.6 mV to 172.5 mV
+     - 125.7 mV to 173.9 mV
+   * - THD of I and Q
+     - 0.02% to 0.60%
+     - 0.21% to 1.53%, over 1% in 13 samples
    * - Node offsets
-     - -53.5 mV to 45.5 mV
-     - -209.1 mV to 184.8 mV (sigma 60.7 mV)
+     - -38.3 mV to 8.2 mV
+     - -27.8 mV to 10.7 mV
    * - Settling
-     - 3.0 us to 7.4 us
-     - 3.4 us to 9.5 us
+     - 2.8 us to 6.9 us
+     - 3.4 us to 17.3 us
 
-The rows judged on mismatch hold over the 200 samples (mismatch_phase_4m
-0.62 deg and mismatch_imbalance_4m 3.49% at 3 sigma, every amplitude inside
-120 mV to 200 mV). The 1 MHz range shows what the offset servo is for: the
-Z offset currents of the copies, through the 39.8 kOhm bank, move the nodes
-by up to 209 mV, and the samples with the largest offsets distort (the THD
-rows are judged at the corners only). This stays open as z_offset_servo.
+The rows judged on mismatch hold over the 200 samples: mismatch_phase_4m
+0.73 deg and mismatch_imbalance_4m 3.31% at 3 sigma (the 20 samples of CI
+read 0.68 deg and 3.21%), and every amplitude lies inside 120 mV to
+200 mV. With the offset servos the node offsets stay within 39 mV (an
+earlier revision without them reached -209 mV to +185 mV in the 1 MHz
+range, with 28 samples over 1% THD). In the 1 MHz range 13 samples still
+read a THD of I or Q over 1% (1.53% at most), though every corner reads
+0.65% or less; the THD rows judge the corners only, so no row catches
+them. Their node offsets are small, so the cause is not the offset; it is
+not isolated, and the case stays open in signoff/pending
+(thd_1m_under_mismatch).

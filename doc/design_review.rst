@@ -78,8 +78,8 @@ The first review found the following faults.
      - serious
      - Mirror area for matching, no lvt devices in mirrors.
      - mismatch_imbalance_4m reads 5.39% at 3 sigma and is open. The sense
-       mirrors had to be lvt for headroom. The 200-sample run has not been
-       made.
+       mirrors had to be lvt for headroom. The 200-sample run, made
+       since, is in doc/design_notes.rst, section 6.
    * - R8
      - The spare Z outputs load the rail one-sidedly.
      - minor
@@ -202,7 +202,7 @@ extracted in every bench, at the revision that carries this table.
      - Each rectifier is compared with a replica held at a step taken as
        a resistor ratio of the rail, applied at the rectifier's input
        level.
-     - osc_1m, osc_4m, extracted: 142 mV to 149 mV at out_i at the three
+     - osc_1m, osc_4m, extracted: 142.9 mV to 148.3 mV at out_i at the three
        corners (met).
    * - R19
      - A slow tail of the amplitude loop near 16 us: range_switch gave no
@@ -212,8 +212,8 @@ extracted in every bench, at the revision that carries this table.
        the filter capacitor is 9 pF; range_switch switches at 60 us and
        runs to 110 us; the envelope error 30 us after enable and after the
        switch is printed.
-     - osc_1m, osc_4m, range_switch, extracted: settle 10.0 us worst,
-       error 30 us after enable under 0.7%, range_ratio 4.065 to 4.078 at
+     - osc_1m, osc_4m, range_switch, extracted: settle 13.3 us worst,
+       error 30 us after enable under 0.7%, range_ratio 4.079 to 4.084 at
        the three corners (met).
    * - R20
      - Under mismatch, samples of the 4 MHz range ran near 400 mV, and no
@@ -223,7 +223,7 @@ extracted in every bench, at the revision that carries this table.
        latch when a start overshoots far enough to leave the loss tail
        without headroom; the beta-independent setpoint and the presets
        keep the start below that.
-     - osc_4m, 20 samples, extracted: 131.8 mV to 157.4 mV (met). The
+     - osc_4m, 20 samples, extracted: 131.7 mV to 161.1 mV (met). The
        cause of the schematic core's latch at tt is in R23.
    * - R21
      - Imbalance +1.5% at tt with no mismatch, 5.39% at 3 sigma.
@@ -232,7 +232,8 @@ extracted in every bench, at the revision that carries this table.
        standing current; 4 um fingers on every device of the Z- mirror
        remove the rest, with no trim.
      - osc_4m, extracted: mismatch_imbalance_4m 3.21% at 3 sigma of 20
-       samples (met, short of the 2% aimed at).
+       samples (met, short of the 2% aimed at); 3.31% over the 200
+       samples of make mismatch200.
    * - R22
      - Each node's DC offset is the other stage's Z offset current times
        its resistor, up to 162 mV in the 1 MHz range under mismatch.
@@ -241,13 +242,16 @@ extracted in every bench, at the revision that carries this table.
        on each node integrates the node's mean against the rail and trims
        the other node's current; its loop crosses at 13.6 kHz in the
        1 MHz range and 3.4 kHz in the 4 MHz range.
-     - osc_1m and osc_4m, 20 samples, extracted: node offsets -10.6 mV
-       to +7.1 mV (1 MHz range, 16.3 mV at mean and 3 sigma) and
-       -23.7 mV to +4.7 mV (4 MHz range, 24.8 mV), so node amplitude plus
-       offset stays within 0.2 V; THD of I 0.82% worst over the samples;
-       mismatch amplitude rows 131.8 mV to 157.4 mV (met). servo_zout
-       reads 35.7 MOhm at 1 MHz (zservo_port). The 200-sample run was
-       not repeated with the servo (signoff/pending).
+     - osc_1m and osc_4m, 20 samples, extracted: node offsets -16.6 mV
+       to +4.1 mV (1 MHz range, 19.6 mV at mean and 3 sigma of the worse
+       node) and -23.9 mV to +7.6 mV (4 MHz range, 33.9 mV), so node
+       amplitude plus offset stays within 0.2 V; THD 0.90% (I) and 1.00%
+       (Q) worst over the 1 MHz samples, where the THD rows judge the
+       corners only; mismatch amplitude rows 131.7 mV to 162.3 mV (met).
+       servo_zout reads 35.7 MOhm at 1 MHz (zservo_port). The 200-sample
+       run (doc/design_notes.rst, section 6) keeps node offsets within
+       39 mV, but 13 of its 200 samples of the 1 MHz range read a THD
+       over 1% (signoff/pending, thd_1m_under_mismatch).
    * - R23
      - At ss, 1.71 V, -40 C with low R and C the 4 MHz start overshot and
        latched near 387 mV, and the schematic core latched at tt
@@ -256,9 +260,16 @@ extracted in every bench, at the revision that carries this table.
        13 uA asked) with the OTA at its rail.
      - serious
      - Loss and gain pairs twice as wide on half the tail current, loss
-       tail 3:2 with the ctrl diode, so the loss per ctrl current and the
-       presets are unchanged.
-     - make crossings and osc_4m on the schematic core at tt: the 4 MHz
-       range settles at ss_cold_low_rc and at 148.6 mV on the schematic
-       core. A disturbance that takes the tone near 400 mV still latches
-       it when slow and cold (signoff/pending).
+       tail 3:2 with the ctrl diode. A kick that takes the tone near
+       400 mV still latched it when slow and cold, and the schematic core
+       latched from its start at slow_cold, since a fully switched pair
+       gives a loss of its starved tail current over the amplitude. So a
+       fixed 300 kOhm loss from each node to the rail is switched in with
+       the 4 MHz range (3.3 uS, linear at any amplitude), and the 4 MHz
+       preset falls to 6 uA.
+     - make crossings, make schematic, and a 2 pC kick on node I at
+       30 us (an ngspice run outside the benches): the 4 MHz range
+       settles at the three corners on both cores and at the four
+       crossings on the extracted core, and the kick
+       decays within 2.5 us (extracted) and 7.5 us (schematic core,
+       slow_cold).
