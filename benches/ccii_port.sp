@@ -94,9 +94,8 @@ let supply_ua    = 0
 * Sweep range, Y and Z, then each stage. Both stages sit at the same bias, so
 * one operating point serves both, and one AC run (points 1 kHz, 2 MHz and
 * 4 MHz; ngspice gives a single point for lin 2) gives the Rx, the Z gains and
-* the excess phase. The drawn resistors
-* are a circuit of their own, driven by Vdraw in every AC run, so their
-* current is read from the same run.
+* the excess phase. The drawn resistors are a circuit of their own, driven
+* by Vdraw in every AC run, so their current is read from the same run.
 * -----------------------------------------------------------------------------
 
 foreach range 1 0

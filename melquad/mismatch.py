@@ -8,8 +8,8 @@
 # silently.
 
 import argparse
-import math
 import re
+import statistics
 import sys
 from pathlib import Path
 
@@ -36,11 +36,9 @@ def read_figures(folder):
 
 
 def mean_sigma(values):
-    mean = sum(values) / len(values)
-    if len(values) < 2:
-        return mean, 0.0
-    var = sum((v - mean) ** 2 for v in values) / (len(values) - 1)
-    return mean, math.sqrt(var)
+    """Mean and sample standard deviation (none from a single sample)."""
+    sigma = statistics.stdev(values) if len(values) > 1 else 0.0
+    return statistics.fmean(values), sigma
 
 
 def summarise(bench_folder):
