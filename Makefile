@@ -99,19 +99,12 @@ mismatch200: netlists layout
 	    > build/mismatch200_summary.txt; summary=$$?; cat build/mismatch200_summary.txt; \
 	test $$status -ne 0 && exit $$status; exit $$summary
 
-# The same configuration with the core's layout key left out, so that every
-# bench simulates the schematic core; used for the schematic column of the
-# README's results, outside CI.
-build/melquad_schematic.toml: $(CONFIG)
-	@mkdir -p build
-	awk '/^\[\[cell\]\]/ {skip = 1} skip && /^$$/ {skip = 0; next} /^mag_path/ {next} !skip' $< > $@
-
-schematic: netlists build/melquad_schematic.toml
-	signoff sim build/melquad_schematic.toml $(filter-out ccii_port,$(BENCHES)) \
+# Every bench on the schematic core, for the schematic column of the README's
+# results, outside CI.
+schematic: netlists
+	signoff sim $(CONFIG) $(BENCHES) --schematic \
 	    --corner tt,slow_cold,fast_hot --samples 0 -j $(JOBS) --out build/signoff/schematic \
-	    > build/schematic.log 2>&1; status=$$?; cat build/schematic.log; \
-	sh runs/schematic_port.sh build/signoff/schematic; port=$$?; \
-	test $$status -ne 0 && exit $$status; exit $$port
+	    > build/schematic.log 2>&1; status=$$?; cat build/schematic.log; exit $$status
 
 clean:
 	rm -rf build

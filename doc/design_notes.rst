@@ -310,10 +310,11 @@ outside the project's benches at the three corners and Y = 0.4 V, 0.6 V and
 3 Deviations from the plan
 --------------------------
 
-The circuit departs from the plan in two places. The lvt mirrors are
-kept open in signoff/pending. The regulated cascodes still give the
-cascoded Z outputs that the specification names, so they are not listed
-there.
+The circuit departs from the plan in two places, and from the
+specification's circuit in neither. The specification names lvt devices
+for the follower's input pair and says nothing of the mirrors, and the
+regulated cascodes still give the cascoded Z outputs that it names, so
+neither is an open item.
 
 .. list-table:: Deviations from the plan
    :header-rows: 1

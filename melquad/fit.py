@@ -177,6 +177,10 @@ class SineFit:
     def thd(self):
         return float(np.sqrt(np.sum(self.amplitudes[1:] ** 2)) / self.amplitudes[0])
 
+    def harmonic(self, order):
+        """Amplitude of one harmonic against the fundamental."""
+        return float(self.amplitudes[order - 1] / self.amplitudes[0])
+
 
 def coherent_fit(time, signals, span, harmonics=HARMONICS):
     """Fit DC and harmonics at one shared frequency over the last whole cycles

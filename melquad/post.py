@@ -38,6 +38,10 @@ class Oscillation:
     imbalance_pct:       float
     thd_i_pct:           float
     thd_q_pct:           float
+    h2_i_pct:            float
+    h3_i_pct:            float
+    h2_q_pct:            float
+    h3_q_pct:            float
     settle_us:           float
     envelope_ripple_pct: float
     error_30us_pct:      float
@@ -129,6 +133,10 @@ def analyse(time, signals, nominal_mhz, start_us, end_us=None):
         imbalance_pct=100 * (amplitude_i - amplitude_q) / ((amplitude_i + amplitude_q) / 2),
         thd_i_pct=100 * fits["out_i"].thd,
         thd_q_pct=100 * fits["out_q"].thd,
+        h2_i_pct=100 * fits["out_i"].harmonic(2),
+        h3_i_pct=100 * fits["out_i"].harmonic(3),
+        h2_q_pct=100 * fits["out_q"].harmonic(2),
+        h3_q_pct=100 * fits["out_q"].harmonic(3),
         settle_us=1e6 * max(settle),
         envelope_ripple_pct=100 * max(ripple),
         error_30us_pct=100 * max(errors, key=abs),

@@ -24,7 +24,8 @@ KICK   = 4e-6
 NOISE  = 5e-6
 
 OSC_NAMES = ["freq_mhz", "amplitude_i_mv", "amplitude_q_mv", "phase_error_deg",
-             "imbalance_pct", "thd_i_pct", "thd_q_pct", "settle_us",
+             "imbalance_pct", "thd_i_pct", "thd_q_pct", "h2_i_pct", "h3_i_pct",
+             "h2_q_pct", "h3_q_pct", "settle_us",
              "envelope_ripple_pct", "error_30us_pct"]
 RANGE_NAMES = ["ratio", "freq_hi_mhz", "freq_lo_mhz", "settle_after_switch_us",
                "error_30us_after_switch_pct"]
@@ -121,9 +122,11 @@ SLOW_SETTLE_US = 4.0 + 3.0 * math.log(10.0) - 1.0
 
 UNEQUAL_PAIRS = {
     "osc_1m_a.txt": dict(amplitude_i_mv=160.0, amplitude_q_mv=140.0, phase_error_deg=2.0,
-                         imbalance_pct=100 * 20 / 150, thd_i_pct=1.0, thd_q_pct=0.5),
+                         imbalance_pct=100 * 20 / 150, thd_i_pct=1.0, thd_q_pct=0.5,
+                         h2_i_pct=0.0, h3_i_pct=1.0, h2_q_pct=0.5, h3_q_pct=0.0),
     "osc_1m_b.txt": dict(amplitude_i_mv=140.0, amplitude_q_mv=160.0, phase_error_deg=-2.0,
-                         imbalance_pct=-100 * 20 / 150, thd_i_pct=0.5, thd_q_pct=1.0),
+                         imbalance_pct=-100 * 20 / 150, thd_i_pct=0.5, thd_q_pct=1.0,
+                         h2_i_pct=0.5, h3_i_pct=0.0, h2_q_pct=0.0, h3_q_pct=1.0),
 }
 
 
@@ -141,6 +144,8 @@ def test_unequal_pairs_both_orders(capsys, name):
     assert figures["imbalance_pct"] == pytest.approx(expected["imbalance_pct"], abs=0.15)
     assert figures["thd_i_pct"] == pytest.approx(expected["thd_i_pct"], abs=0.02)
     assert figures["thd_q_pct"] == pytest.approx(expected["thd_q_pct"], abs=0.02)
+    for name in ("h2_i_pct", "h3_i_pct", "h2_q_pct", "h3_q_pct"):
+        assert figures[name] == pytest.approx(expected[name], abs=0.02)
 
     # Worst of the two outputs, whichever carries it
     assert figures["settle_us"] == pytest.approx(SLOW_SETTLE_US, abs=0.3)
