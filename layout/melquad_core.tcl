@@ -116,15 +116,16 @@ set mim_rows {{A B B A} {B A A B}}
 set mim_size 20.4
 set mim_pitch_x 24.5
 set mim_pitch_y 24
+set strip_pitch 3.2
 
 # -----------------------------------------------------------------------------
 # Track table
 # -----------------------------------------------------------------------------
 
-# Tracks are packed from the bottom of the band in this order, and two nets
-# whose spans do not overlap share a level. Nets missing here follow in the
-# order met. node_i, node_q and hc take a double track for the via4 that
-# lands on them.
+# Tracks are packed from the bottom of the band in this order. The two stages'
+# tracks of one net go to the same level when their spans do not overlap, so
+# the band is drawn as a mirror image. Nets missing here follow in the order
+# met. The hc nets take a double track for the via4 that lands on them.
 set track_order {
     b?_hi1 b?_hi2 b?_hi3
     b?_lo1 b?_lo2 b?_lo3 b?_lo4 b?_lo5 b?_lo6 b?_lo7 b?_lo8
@@ -134,9 +135,14 @@ set track_order {
     c?_gzp c?_gzn c?_brp c?_brn
     zp? zn? c?_zpp c?_zpc c?_sp c?_ai c?_bic c?_pds c?_zbp c?_zbc c?_pcas c?_pcas2 c?_pb2
     c?_btp c?_btn c?_tail
-    y? xfb? pb nb vss vdd c?_hc node_i node_q
+    y? xfb? pb nb vss vdd c?_hc
 }
-set wide_nets {node_i node_q c1_hc c2_hc}
+set wide_nets {c1_hc c2_hc}
+
+# The X tracks reach across the axis, where the resistor array is not a
+# mirror image. Each gets the mirror of the other's span as well, and they sit
+# on their own levels between vss shield tracks, so both carry equal wiring.
+set shielded_pairs {x?}
 set ports {y1 xfb1 x1 zp1 zn1 y2 xfb2 x2 zp2 zn2 node_i node_q vcm range_hi pb nb vdd vss}
 
 # -----------------------------------------------------------------------------
@@ -367,6 +373,7 @@ cd build
 drc off
 load melquad_core
 set m5_terminals {}
+set m5_ports {}
 
 # -----------------------------------------------------------------------------
 # Row A: resistor array, bank switches, conveyor nfets
@@ -415,49 +422,131 @@ set row_a_edge [place_row $conveyor_a A [expr {$row_a_edge + 1.0}] c]
 # Row B: integrating capacitors, bank switches, conveyor pfets
 # -----------------------------------------------------------------------------
 
-# The quarters share one metal3 bottom plate. Their top plates are joined on
-# metal5, stage 1 leaving at the left edge and stage 2 at the right.
+# Each node's quarters are joined in two strips, one above and one below the
+# array, and by a vertical on its own side (node_i left, node_q right), so the
+# routing of one node is that of the other turned by 180 deg. A top plate
+# strap runs over its own quarter only. In each strip the node whose quarters
+# sit at the corners takes the inner line and the other node dives under it on
+# metal3, in a slot of the vss plane under a metal4 vss lid, to the outer line.
+# A metal5 vss line separates the two lines and another flanks the outer one.
 proc mim_array {} {
+    if {[llength $::mim_rows] != 2} { error "mim_rows: the strips serve two rows only" }
     set columns [llength [lindex $::mim_rows 0]]
-    set rows [llength $::mim_rows]
     set half [expr {$::mim_size / 2.0}]
-    set y_bottom [expr {$::row_b_bottom + 1.5 + $half + 1.0}]
+    set step $::strip_pitch
     set x_first [expr {-($columns - 1) * $::mim_pitch_x / 2.0}]
-    set left [expr {$x_first - $half - 1.0}]
-    set right [expr {-$x_first + $half + 2.2}]
-    set top [expr {$y_bottom + ($rows - 1) * $::mim_pitch_y + $half + 1.0}]
-    paint_box m3 $left [expr {$y_bottom - $half - 1.0}] $right $top
-    set x_left [expr {$left - 2.5}]
-    set x_right [expr {$right + 2.5}]
+    set x_side [expr {-$x_first + $half + 4.7}]
+    set x_plane [expr {$x_side + 2.0}]
+    set depth [expr {1.0 + 4 * $step + 1.8}]
+
+    # vss plane under the array and both strips
+    set plane_bottom [expr {$::row_b_bottom + 1.5}]
+    set y_low [expr {$plane_bottom + $depth + $half + 1.0}]
+    set y_high [expr {$y_low + $::mim_pitch_y}]
+    set plane_top [expr {$y_high + $half + 1.0 + $depth}]
+    paint_box m3 -$x_plane $plane_bottom $x_plane $plane_top
+    terminal vss [next_column 0.5 B 1] [expr {$plane_bottom + 0.3}] m3
+
+    # metal4 vss ring around the plates and between the rows
+    set ring_x [expr {-$x_first + $half + 1.9}]
+    set ring_y [expr {$half + 0.725}]
+    set y_middle [expr {($y_low + $y_high) / 2.0}]
+    paint_box m4 -$ring_x [expr {$y_middle - 0.5}] $ring_x [expr {$y_middle + 0.5}]
+    for {set c 0} {$c < $columns} {incr c} { stack_via3 [expr {$x_first + $c * $::mim_pitch_x}] $y_middle }
+    foreach y [list [expr {$y_high + $ring_y}] [expr {$y_low - $ring_y}]] {
+        paint_box m4 [expr {-$ring_x - 0.5}] [expr {$y - 0.275}] [expr {$ring_x + 0.5}] [expr {$y + 0.275}]
+        for {set c -1} {$c < $columns} {incr c} {
+            stack_via3 [expr {$x_first + ($c + 0.5) * $::mim_pitch_x}] $y
+        }
+    }
+    foreach x [list -$ring_x $ring_x] {
+        paint_box m4 [expr {$x - 0.5}] [expr {$y_low - $ring_y - 0.275}] [expr {$x + 0.5}] [expr {$y_high + $ring_y + 0.275}]
+        foreach y [list $y_low $y_high] { stack_via3 $x $y }
+    }
+
+    # quarters, each with a via near its strip
+    set side {A -1 B 1}
     set line_y {}
-    for {set r 0} {$r < $rows} {incr r} {
-        set y [expr {$y_bottom + ($rows - 1 - $r) * $::mim_pitch_y}]
-        set a_last $x_left
-        set b_first $x_right
+    foreach row {0 1} y [list $y_high $y_low] dir {1 -1} {
+        set edge [expr {$y + $dir * ($half + 1.0)}]
+        set levels {}
+        foreach name {dive inner separator outer flank} k {0 1 2 3 4} {
+            dict set levels $name [expr {$edge + $dir * (1.0 + $k * $step)}]
+        }
+        set inner [lindex $::mim_rows $row 0]
+        set outer [expr {$inner eq "A" ? "B" : "A"}]
+        set xs [dict create $inner [list [expr {[dict get $side $inner] * $x_side}]] \
+                            $outer [list [expr {[dict get $side $outer] * $x_side}]]]
         for {set c 0} {$c < $columns} {incr c} {
             set x [expr {$x_first + $c * $::mim_pitch_x}]
-            set kind [lindex $::mim_rows $r $c]
-            place_device C${kind}_${r}_$c cap_mim_m3_1 [list w $::mim_size l $::mim_size] [expr {$x + 0.73}] $y
-            if {$kind eq "A"} {
-                stack_via4 $x [expr {$y + 5.0}]
-                set a_last [expr {max($a_last, $x)}]
-            } else {
-                stack_via4 $x [expr {$y - 5.0}]
-                set b_first [expr {min($b_first, $x)}]
+            set kind [lindex $::mim_rows $row $c]
+            place_device C${kind}_${row}_$c cap_mim_m3_1 [list w $::mim_size l $::mim_size] [expr {$x + 0.73}] $y
+            set y_via [expr {$y + $dir * ($half - 2.0)}]
+            stack_via4 $x $y_via
+            dict lappend xs $kind $x
+            if {$kind eq $inner} {
+                paint_box m5 [expr {$x - 0.8}] $y_via [expr {$x + 0.8}] [dict get $levels inner]
+                continue
             }
+            dive $x [dict get $levels dive] [dict get $levels outer] [dict get $levels separator] $dir
+            paint_box m5 [expr {$x - 0.8}] $y_via [expr {$x + 0.8}] [dict get $levels dive]
         }
-        paint_box m5 [expr {$x_left - 0.8}] [expr {$y + 4.2}] [expr {$a_last + 0.8}] [expr {$y + 5.8}]
-        paint_box m5 [expr {$b_first - 0.8}] [expr {$y - 5.8}] [expr {$x_right + 0.8}] [expr {$y - 4.2}]
-        lappend line_y $y
+
+        # node lines, separator and flank
+        set spans {}
+        foreach kind [list $inner $outer] name {inner outer} {
+            set lo [expr {[tcl::mathfunc::min {*}[dict get $xs $kind]] - 0.8}]
+            set hi [expr {[tcl::mathfunc::max {*}[dict get $xs $kind]] + 0.8}]
+            set yl [dict get $levels $name]
+            paint_box m5 $lo [expr {$yl - 0.8}] $hi [expr {$yl + 0.8}]
+            dict set spans $name [list $lo $hi]
+            dict set line_y $kind $row $yl
+        }
+        lassign [dict get $spans inner] a_lo a_hi
+        lassign [dict get $spans outer] b_lo b_hi
+        set lo [expr {max($a_lo, $b_lo) - 3.2}]
+        set hi [expr {min($a_hi, $b_hi) + 3.2}]
+        if {$lo < -$x_side + 2.4 || $hi > $x_side - 2.4} { error "mim_array: separator meets a side line" }
+        vss_line $lo $hi [dict get $levels separator]
+        vss_line [expr {-$x_side - 0.8}] [expr {$x_side + 0.8}] [dict get $levels flank]
     }
-    set y_low [tcl::mathfunc::min {*}$line_y]
-    set y_high [tcl::mathfunc::max {*}$line_y]
-    paint_box m5 [expr {$x_left - 0.8}] [expr {$y_low + 4.2}] [expr {$x_left + 0.8}] [expr {$y_high + 5.8}]
-    paint_box m5 [expr {$x_right - 0.8}] [expr {$y_low - 5.8}] [expr {$x_right + 0.8}] [expr {$y_high - 4.2}]
-    lappend ::m5_terminals [list node_i $x_left [expr {$y_low + 5.0}] 0]
-    lappend ::m5_terminals [list node_q $x_right [expr {$y_low - 5.0}] 0]
-    terminal vss [next_column 0.5 B 1] [expr {$y_bottom - $half - 0.7}] m3
-    return [expr {$x_right + 3.0}]
+
+    # side lines and ports
+    foreach kind {A B} net {node_i node_q} {
+        set x [expr {[dict get $side $kind] * $x_side}]
+        set y1 [dict get $line_y $kind 0]
+        set y2 [dict get $line_y $kind 1]
+        paint_box m5 [expr {$x - 0.8}] [expr {$y1 + 0.8}] [expr {$x + 0.8}] [expr {$y2 - 0.8}]
+        dict set ::m5_ports $net [list $x [expr {($y1 + $y2) / 2.0}]]
+    }
+    return [expr {$x_plane + 3.0}]
+}
+
+# Dive of one top plate strap under the other node's line, from the metal5 pad
+# at y1 to the outer line at y2.
+proc dive {x y1 y2 y_separator dir} {
+    if {!$::dry} {
+        box [on_grid [expr {$x - 0.65}]]um [on_grid [expr {min($y1, $y2) - 0.7}]]um \
+            [on_grid [expr {$x + 0.65}]]um [on_grid [expr {max($y1, $y2) + 0.7}]]um
+        erase m3
+    }
+    foreach y [list $y1 $y2] { stack_via4 $x $y; stack_via3 $x $y }
+    paint_box m3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+    set lid_1 [expr {$y1 + $dir * 0.89}]
+    set lid_2 [expr {$y2 - $dir * 0.89}]
+    paint_box m4 [expr {$x - 1.5}] $lid_1 [expr {$x + 1.5}] $lid_2
+    foreach fraction {0.1 0.5 0.9} {
+        set y [expr {$lid_1 + $fraction * ($lid_2 - $lid_1)}]
+        stack_via3 [expr {$x - 1.15}] $y
+        stack_via3 [expr {$x + 1.15}] $y
+    }
+    stack_via4 $x $y_separator
+}
+
+# Metal5 vss line, tied to the plane at both ends.
+proc vss_line {lo hi y} {
+    paint_box m5 $lo [expr {$y - 0.8}] $hi [expr {$y + 0.8}]
+    foreach x [list [expr {$lo + 0.8}] [expr {$hi - 0.8}]] { stack_via4 $x $y; stack_via3 $x $y }
 }
 
 proc row_b {} {
@@ -491,31 +580,98 @@ foreach t [concat $terminals $m5_terminals] {
     dict set span $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
 }
 
-set order {}
-foreach pattern $track_order {
-    foreach net [both_stages $pattern] { if {[dict exists $span $net]} { lappend order $net } }
+proc mirror_span {range} { return [list [expr {-[lindex $range 1]}] [expr {-[lindex $range 0]}]] }
+
+proc level_free {level range} {
+    if {![dict exists $::occupied $level]} { return 1 }
+    foreach used [dict get $::occupied $level] {
+        if {[lindex $range 0] < [lindex $used 1] && [lindex $used 0] < [lindex $range 1]} { return 0 }
+    }
+    return 1
 }
-foreach net [dict keys $span] { if {$net ni $order} { lappend order $net } }
+
+# Lowest level from which count levels are free over every range given.
+proc first_free {count ranges} {
+    for {set level 0} {1} {incr level} {
+        set free 1
+        foreach range $ranges {
+            for {set k $level} {$k < $level + $count} {incr k} {
+                if {![level_free $k $range]} { set free 0 }
+            }
+        }
+        if {$free} { return $level }
+    }
+}
+
+proc occupy {level count range} {
+    for {set k $level} {$k < $level + $count} {incr k} { dict lappend ::occupied $k $range }
+}
+
+proc padded {net} {
+    lassign [dict get $::span $net] lo hi
+    return [list [expr {$lo - 2.0}] [expr {$hi + 2.0}]]
+}
+
+# stage pairs in track order, then the nets met
+set groups {}
+set grouped {}
+foreach pattern $track_order {
+    set nets {}
+    foreach net [both_stages $pattern] { if {[dict exists $span $net]} { lappend nets $net } }
+    if {$nets eq ""} { continue }
+    lappend groups [list $pattern $nets]
+    lappend grouped {*}$nets
+}
+foreach net [dict keys $span] {
+    if {$net in $grouped} { continue }
+    set pattern [regsub {^([a-z]+)[12]} $net {\1?}]
+    set nets {}
+    foreach other [both_stages $pattern] {
+        if {[dict exists $span $other] && $other ni $grouped} { lappend nets $other }
+    }
+    lappend groups [list $pattern $nets]
+    lappend grouped {*}$nets
+}
 
 set occupied {}
 set level_of {}
-foreach net $order {
-    lassign [dict get $span $net] lo hi
-    set lo [expr {$lo - 2.0}]
-    set hi [expr {$hi + 2.0}]
-    set need [expr {$net in $wide_nets ? 2 : 1}]
-    for {set level 0} {1} {incr level} {
-        set free 1
-        for {set k $level} {$k < $level + $need} {incr k} {
-            if {![dict exists $occupied $k]} { continue }
-            foreach used [dict get $occupied $k] {
-                if {$lo < [lindex $used 1] && [lindex $used 0] < $hi} { set free 0 }
-            }
-        }
-        if {$free} { break }
+set shields {}
+foreach group $groups {
+    lassign $group pattern nets
+    set need [expr {[lindex $nets 0] in $wide_nets ? 2 : 1}]
+    if {$pattern in $shielded_pairs} {
+        if {[llength $nets] != 2} { error "shielded pair $pattern needs both stages" }
+        lassign $nets first second
+        lassign [dict get $span $first] lo hi
+        lassign [mirror_span [dict get $span $second]] mirror_lo mirror_hi
+        set range [list [expr {min($lo, $mirror_lo)}] [expr {max($hi, $mirror_hi)}]]
+        dict set span $first $range
+        dict set span $second [mirror_span $range]
+        set lo [expr {min([lindex $range 0], -[lindex $range 1])}]
+        set range [list [expr {$lo - 2.0}] [expr {-$lo + 2.0}]]
+        set level [first_free 5 [list $range]]
+        occupy $level 5 $range
+        dict set level_of $first [list [expr {$level + 1}] 1]
+        dict set level_of $second [list [expr {$level + 3}] 1]
+        foreach k {0 2 4} { lappend shields [list [expr {$level + $k}] [expr {$lo - 1.0}] [expr {-$lo + 1.0}]] }
+        continue
     }
-    for {set k $level} {$k < $level + $need} {incr k} { dict lappend occupied $k [list $lo $hi] }
-    dict set level_of $net [list $level $need]
+    set ranges {}
+    foreach net $nets { lappend ranges [padded $net] }
+    set apart [expr {[llength $nets] == 1 || [lindex $ranges 1 1] <= [lindex $ranges 0 0] || [lindex $ranges 0 1] <= [lindex $ranges 1 0]}]
+    if {$apart} {
+        set level [first_free $need $ranges]
+        foreach net $nets range $ranges {
+            occupy $level $need $range
+            dict set level_of $net [list $level $need]
+        }
+        continue
+    }
+    foreach net $nets range $ranges {
+        set level [first_free $need [list $range]]
+        occupy $level $need $range
+        dict set level_of $net [list $level $need]
+    }
 }
 set levels [expr {[tcl::mathfunc::max {*}[dict keys $occupied]] + 1}]
 
@@ -568,6 +724,24 @@ dict for {net entry} $level_of {
     paint_box m4 [expr {$lo - $margin}] [expr {$yt - $half}] [expr {$hi + $margin}] [expr {$yt + $half}]
 }
 
+# shield tracks, tied to every vss wire that crosses them
+foreach shield $shields {
+    lassign $shield level lo hi
+    set ys [expr {$band_base + $level * $band_pitch}]
+    paint_box m4 $lo [expr {$ys - 0.2}] $hi [expr {$ys + 0.2}]
+    set ties 0
+    foreach t $terminals {
+        lassign $t net x y
+        if {$net ne "vss" || $x < $lo + 0.3 || $x > $hi - 0.3} { continue }
+        set yt [dict get $track_y vss]
+        if {$ys > min($y, $yt) + 0.5 && $ys < max($y, $yt) - 0.5} {
+            stack_via3 $x $ys
+            incr ties
+        }
+    }
+    if {$ties == 0} { error "shield track at level $level has no vss wire to tie to" }
+}
+
 # -----------------------------------------------------------------------------
 # Ports
 # -----------------------------------------------------------------------------
@@ -575,6 +749,13 @@ dict for {net entry} $level_of {
 set index 0
 foreach net $ports {
     incr index
+    if {[dict exists $m5_ports $net]} {
+        lassign [dict get $m5_ports $net] x y
+        paint_box m5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+        label $net c metal5
+        port make $index
+        continue
+    }
     lassign [dict get $span $net] lo hi
     set yt [dict get $track_y $net]
     paint_box m4 [expr {$lo - 0.2}] [expr {$yt - 0.1}] [expr {$lo}] [expr {$yt + 0.1}]
