@@ -141,8 +141,11 @@ set wide_nets {c1_hc c2_hc}
 
 # The X tracks reach across the axis, where the resistor array is not a
 # mirror image. Each gets the mirror of the other's span as well, and they sit
-# on their own levels between vss shield tracks, so both carry equal wiring.
+# on their own levels between vss shield tracks, one level clear of each. The
+# wires to the nearer track run on to the level under the farther one, so
+# both X nets carry the same length of metal3.
 set shielded_pairs {x?}
+set shield_gap 1
 set ports {y1 xfb1 x1 zp1 zn1 y2 xfb2 x2 zp2 zn2 node_i node_q vcm range_hi pb nb vdd vss}
 
 # -----------------------------------------------------------------------------
@@ -636,6 +639,7 @@ foreach net [dict keys $span] {
 set occupied {}
 set level_of {}
 set shields {}
+set partner {}
 foreach group $groups {
     lassign $group pattern nets
     set need [expr {[lindex $nets 0] in $wide_nets ? 2 : 1}]
@@ -649,11 +653,16 @@ foreach group $groups {
         dict set span $second [mirror_span $range]
         set lo [expr {min([lindex $range 0], -[lindex $range 1])}]
         set range [list [expr {$lo - 2.0}] [expr {-$lo + 2.0}]]
-        set level [first_free 5 [list $range]]
-        occupy $level 5 $range
-        dict set level_of $first [list [expr {$level + 1}] 1]
-        dict set level_of $second [list [expr {$level + 3}] 1]
-        foreach k {0 2 4} { lappend shields [list [expr {$level + $k}] [expr {$lo - 1.0}] [expr {-$lo + 1.0}]] }
+        set step [expr {$shield_gap + 1}]
+        set level [first_free [expr {4 * $step + 1}] [list $range]]
+        occupy $level [expr {4 * $step + 1}] $range
+        dict set level_of $first [list [expr {$level + $step}] 1]
+        dict set level_of $second [list [expr {$level + 3 * $step}] 1]
+        dict set partner $first $second
+        dict set partner $second $first
+        foreach k {0 2 4} {
+            lappend shields [list [expr {$level + $k * $step}] [expr {$lo - 1.0}] [expr {-$lo + 1.0}]]
+        }
         continue
     }
     set ranges {}
@@ -706,7 +715,13 @@ foreach t $terminals {
         m1 { stack_via1 $x $y; stack_via2 $x $y }
         m2 { stack_via2 $x $y }
     }
-    paint_box m3 [expr {$x - 0.17}] [expr {min($y, $yt) - 0.2}] [expr {$x + 0.17}] [expr {max($y, $yt) + 0.2}]
+    set y_far $yt
+    if {[dict exists $partner $net]} {
+        set y_partner [dict get $track_y [dict get $partner $net]]
+        set y_partner [expr {$y_partner + ($y_partner > $yt ? -$band_pitch : $band_pitch)}]
+        if {abs($y_partner - $y) > abs($yt - $y)} { set y_far $y_partner }
+    }
+    paint_box m3 [expr {$x - 0.17}] [expr {min($y, $y_far) - 0.2}] [expr {$x + 0.17}] [expr {max($y, $y_far) + 0.2}]
     stack_via3 $x $yt
 }
 foreach t $m5_terminals {
