@@ -28,7 +28,7 @@ XMPI1 rh_n range_hi vdd vdd pfet_01v8 W=2 L=0.15 nf=1 ; gate driver
 XMNI1 rh_n range_hi vss vss nfet_01v8 W=1 L=0.15 nf=1 ; gate driver
 XMPI2 rh rh_n vdd vdd pfet_01v8 W=2 L=0.15 nf=1 ; gate driver
 XMNI2 rh rh_n vss vss nfet_01v8 W=1 L=0.15 nf=1 ; gate driver
-XC1 node vss cap_mim_m3_1 W=20.4 L=20.4 ; one quarter of the 3.5 pF integrating capacitor, trimmed so that with the 0.2 pF of drawn wiring on each node the extracted core runs at 1 MHz and 4 MHz at tt
+XC1 node vss cap_mim_m3_1 W=20.4 L=20.4 ; one quarter of the 3.4 pF integrating capacitor, which with the 0.22 pF of wiring extracted on each node runs the core at 0.980 MHz and 4.006 MHz at tt
 XC2 node vss cap_mim_m3_1 W=20.4 L=20.4 ; quarter, split for a common-centroid layout
 XC3 node vss cap_mim_m3_1 W=20.4 L=20.4 ; quarter
 XC4 node vss cap_mim_m3_1 W=20.4 L=20.4 ; quarter
