@@ -480,3 +480,153 @@ read a THD of I or Q over 1% (1.53% at most), though every corner reads
 them. Their node offsets are small, so the cause is not the offset; it is
 not isolated, and the case stays open in signoff/pending
 (thd_1m_under_mismatch).
+
+8 Node coupling in the drawn core
+---------------------------------
+
+Each node's four MIM quarters are joined outside the array. A metal5 strap
+leaves each quarter over its own top plate towards the nearer long edge of
+the array, where a strip above and a strip below carry two metal5 node
+lines. In each strip the node whose quarters sit at the corners takes the
+inner line, and the other node dives under it on metal3, in a slot of the
+vss plane under a metal4 vss lid, to the outer line. A metal5 vss line runs
+between the two node lines and another outside them. Node I joins its two
+lines by a metal5 line down the left side of the array and node Q by one
+down the right side, so the wiring of one node is that of the other turned
+by 180 deg. A metal4 vss ring around the plates and a metal4 vss strip
+between the two rows keep the top plates of one node from facing those of
+the other. The ports node_i and node_q are on the side lines, so neither
+node enters the band.
+
+In the band the two stages' tracks of a net share a level wherever their
+spans do not overlap, which draws the band as a mirror image. The X tracks
+cross the axis, because the 4 MHz segments of both banks lie left of it.
+Each X track is therefore drawn over its own span and the mirror of the
+other's, on a level of its own with vss shield tracks one level above and
+below, and the wires to the lower X track are carried on to the level under
+the upper one.
+
+The wiring capacitances below are the sums of the ``Cw`` lines of
+``signoff extract signoff/melquad_core.toml melquad_core``, run on the
+revision before this section and on the revision that carries it
+(extracted).
+
+.. list-table:: Extracted wiring capacitance of the core, in fF
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Capacitance
+     - Before
+     - After
+   * - node_i to node_q
+     - 33.90
+     - 0.91
+   * - node_i, all wiring (to vss)
+     - 214.13 (177.79)
+     - 217.88 (216.96)
+   * - node_q, all wiring (to vss)
+     - 212.85 (176.77)
+     - 217.87 (216.96)
+   * - x1, all wiring (to vss)
+     - 59.55 (10.72)
+     - 66.43 (43.49)
+   * - x2, all wiring (to vss)
+     - 70.60 (14.04)
+     - 67.26 (43.20)
+   * - x1 to its own gn, x2 to its own gn
+     - 12.81, 3.32
+     - 0.22, 0.22
+   * - x2 to vcm
+     - 15.24
+     - 0.12
+   * - x1 to x2
+     - 3.60
+     - 0.81
+   * - x1 to every stage 2 net
+     - 3.68
+     - 1.36
+   * - x2 to every stage 1 net
+     - 7.97 (xbank1_slo 3.22)
+     - 3.15 (xbank1_rh 1.02, xbank1_rh_n 0.93)
+
+The node capacitance moved by less than 5 fF, so the MIM quarters keep
+their 20.4 um side. The oscillator and conveyor figures of the two
+revisions are given below. The figures before are the previous revision's,
+as section 3 (Results) of the Melquad overview gives them, and those after are
+``signoff sim signoff/melquad.toml`` runs of one bench at one corner with
+``--samples 0``, and ``signoff run signoff/melquad_core.toml`` (all
+extracted).
+
+.. list-table:: Oscillator and conveyor figures before and after the shielded core
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Figure
+     - Before
+     - After
+   * - osc_4m frequency at tt
+     - 4.011 MHz
+     - 4.006 MHz
+   * - osc_1m frequency at tt
+     - 0.981 MHz
+     - 0.980 MHz
+   * - osc_4m phase error at tt, fast_hot
+     - 0.36 deg, 0.53 deg
+     - 0.73 deg, 0.94 deg
+   * - osc_1m phase error at tt, fast_hot
+     - not recorded, -0.28 deg
+     - 0.15 deg, 0.16 deg
+   * - ccii_port pole at slow_cold (core alone and whole circuit)
+     - 215.6 MHz
+     - 222.1 MHz
+   * - Core size
+     - 891.9 um by 96.0 um, 85619 um2
+     - 897.5 um by 134.2 um, 120439 um2
+
+The phase errors moved towards the schematic's (1.01 deg at tt and 1.25 deg
+at fast_hot at 4 MHz, 0.13 deg at fast_hot at 1 MHz), since the node
+coupling no longer offsets them. The strips and the shield tracks make the
+core 38 um taller. DRC is clean in both decks and LVS matches.
+
+.. list-table:: Failures met while shielding the nodes, with cause and fix
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Node I coupled to node Q by 33.9 fF, and the 4 MHz phase error read
+       0.53 deg at fast_hot against 1.25 deg on the schematic core.
+     - Each node's metal5 strap ran across the other node's quarters to
+       reach its own side of the array.
+     - The strips and side lines described above. The first cut left
+       2.67 fF (next row).
+   * - With the strips, 2.67 fF still coupled the nodes, against 2 fF.
+     - A metal4 vss ring around the plates alone gave 2.56 fF and a strip
+       pitch of 6.4 um in place of 3.2 um gave 2.03 fF, while a row pitch
+       of 32 um in place of 24 um gave 0.91 fF. The top plates of the two
+       quarters in each column faced each other across the 4 um gap between
+       the rows, because the kit's capacitor cell draws its vss metal4 strip
+       on its right side only.
+     - A metal4 vss strip between the rows, tied to the plane at every
+       column, with the 24 um row pitch kept: 0.91 fF.
+   * - x1 carried 59.6 fF of wiring (12.8 fF to gn) and x2 70.6 fF (15.2 fF
+       to vcm).
+     - x1's track ended at its first 1 MHz segment, left of the axis, while
+       x2's crossed the axis to its 4 MHz segments, and the band was packed
+       stage 1 first, so each X track lay beside different nets.
+     - Mirrored spans and vss shield tracks. With the shields on the levels
+       next to the X tracks, x1 and x2 read 85.0 fF and 86.4 fF, most of it
+       to the shields 0.6 um away, so the shields moved one level out.
+   * - With the shields one level out, x1 read 64.8 fF and x2 67.3 fF,
+       2.5 fF apart against 2 fF.
+     - The wires to the upper X track are four levels longer than those to
+       the lower one and run beside the conveyor's other wires for that
+       length. Swapping the two levels moved the difference to the other
+       net (66.9 fF and 64.8 fF).
+     - The wires to the lower X track run on to the level under the upper
+       track: 66.4 fF and 67.3 fF.
+   * - Magic's DRC of the drawn cell reported met3.3d at the dives.
+     - The vss plane is wide metal3, which needs 0.4 um to an unrelated
+       wire, and the slot left 0.3 um.
+     - The slot leaves 0.45 um on each side and 0.5 um at the ends.
