@@ -585,8 +585,10 @@ extracted).
 
 The phase errors moved towards the schematic's (1.01 deg at tt and 1.25 deg
 at fast_hot at 4 MHz, 0.13 deg at fast_hot at 1 MHz), since the node
-coupling no longer offsets them. The strips and the shield tracks make the
-core 38 um taller. DRC is clean in both decks and LVS matches.
+coupling no longer offsets them. At slow_cold the phase error reads
+0.49 deg (4 MHz) and 0.11 deg (1 MHz), at 3.253 MHz and 0.797 MHz. The strips
+and the shield tracks make the core 38 um taller. DRC is clean in both decks
+and LVS matches.
 
 .. list-table:: Failures met while shielding the nodes, with cause and fix
    :header-rows: 1
