@@ -137,7 +137,7 @@ outside the project's benches at the three corners and Y = 0.4 V, 0.6 V and
        because the shared cascode diode ran at twice their density; the
        sense cascode in triode at fast_hot (-64 mV); the input pair at the
        edge of triode at fast_hot, since its Vsd less Vdsat is about
-       Y + |Vth_p| - Vgs_n.
+       Y + abs(Vth_p) - Vgs_n.
      - Each NMOS group biased at its own density, the cascode diode at
        about six times the cascode density; the input pair at L = 1 um with
        a low-density NMOS load; the PMOS cascode diode resized so that the

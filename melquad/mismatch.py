@@ -18,6 +18,7 @@ SAMPLE      = re.compile(r"_sample_(\d+)$")
 THD_LIMIT   = 1.0
 SPREAD      = ("phase_error_deg", "imbalance_pct")
 RANGES      = ("amplitude_i_mv", "amplitude_q_mv", "thd_i_pct", "thd_q_pct",
+               "h2_i_pct", "h2_q_pct", "h3_i_pct", "h3_q_pct",
                "node_i_offset_mv", "node_q_offset_mv", "settle_us")
 
 
