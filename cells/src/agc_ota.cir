@@ -26,6 +26,7 @@ XRZ2 rz cf vss res_high_po_0p35 L=212 ; 200 kOhm, zero at 1.4e5 rad/s with CF in
 XMZN filt gear rz vss nfet_01v8 W=2 L=0.15 nf=1 ; gear shunt across RZ1
 XMZP filt gear_n rz vdd pfet_01v8 W=2 L=0.15 nf=1 ; completes the gate
 XCF cf vss cap_mim_m3_1 W=66 L=66 ; 9 pF loop integrator
+XCP filt vss cap_mim_m3_1 W=22 L=22 ; 1 pF, second pole near 200 kHz; without it the rectifiers' ripple at the tone reaches the loss tails through RZ and the modulated loss makes a second harmonic
 XMV ctrl filt deg vss nfet_01v8 W=2 L=1 nf=1 ; filter voltage to loss current
 XRD deg vss vss res_high_po_0p35 L=106 ; 100 kOhm degeneration, about 8 uA per V
 XMCD ctrl ctrl vdd vdd pfet_01v8 W=2 L=1 nf=1 ; ctrl diode, 2:3 with each loss_gm tail
