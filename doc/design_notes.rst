@@ -633,3 +633,53 @@ and LVS matches.
      - The vss plane is wide metal3, which needs 0.4 um to an unrelated
        wire, and the slot left 0.3 um.
      - The slot leaves 0.45 um on each side and 0.5 um at the ends.
+
+10 Second harmonic under mismatch
+---------------------------------
+
+In the 1 MHz range some mismatch samples read a THD near 1% (sample 3 of
+``signoff sim signoff/melquad.toml osc_1m --corner tt --samples 20``,
+extracted core: 0.90% on I and 1.00% on Q), while every corner read 0.65%
+or less. The oscillator benches now print the second and third harmonics of
+I and Q, and the distortion was second harmonic (0.86% and 0.98%, H3 0.19%
+and 0.13%). The runs below are ngspice runs of that sample's own deck,
+with the sign-off's start-up file, outside the benches.
+
+.. list-table:: Where the second harmonic is made, 1 MHz range, tt
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Run
+     - Result
+   * - Node voltage against buffer output (nominal, waveforms of both)
+     - H2 0.44% at node I and 0.46% at out_i, so the buffer adds little
+   * - Each block alone, a 170 mV sine on its input
+     - H2 current 9.5 nA out of each loss_gm cell, 4.2 nA out of Z+ for a
+       sine on Y, 1.4 nA for a sine on Z+, under 0.1 nA from zservo
+   * - Sample 3 with mismatch turned off in one block at a time
+     - H2 of I and Q: core off 0.85% and 0.96%, loss_gm off 0.93% and
+       1.02%, zservo, buffer, agc_ota, bias or cm_rail off no change,
+       rectifier off 0.35% and 0.45%
+
+The cause is the rectifiers. Each is two unbalanced pairs on separate tails,
+and a tail mismatch leaves a term in the sense current that is linear in the
+output, at the tone frequency, which the sum of I squared and Q squared
+does not cancel. The loop filter is a series RC, flat at the tone, so the
+ripple passes through RZ to the ctrl line and modulates both loss tails.
+A loss that varies at the tone times a node swing at the tone is a second
+harmonic. The 1 MHz range suffers most, because its node impedance is four
+times that of the 4 MHz range and the filter passes the same ripple.
+
+The fix is a 1 pF capacitor from the filter node to ground (agc_ota, XCP),
+a second pole near 200 kHz (800 kHz while the gear shorts RZ1) that
+attenuates the ripple five times at 1 MHz. Larger rectifier devices (four
+times the area, sample 3 at 0.72% and 0.90%) and 2 pF on the sense and
+target lines (0.74% and 0.80%) were tried first and helped little; 3 pF at
+the filter node read 0.18% but slowed the settling to 8 us. With 1 pF the
+20 samples of ``signoff sim signoff/melquad.toml osc_1m --corner tt
+--samples 20`` read THD 0.12% to 0.36% (H3 under 0.04%), and the corners
+read THD 0.27% (tt), 0.37% (slow_cold) and 0.39% (fast_hot) in the 1 MHz
+range with settling of 12.4 us and 13.8 us at the extremes (``signoff sim``
+of osc_1m, osc_4m and range_switch at the three corners, extracted core).
+The project rows mismatch_thd_i_1m and mismatch_thd_q_1m hold every
+sample of the 1 MHz range at 1%.
