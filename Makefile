@@ -12,9 +12,10 @@ CORNER   ?= tt
 PYTHON   ?= python3
 JOBS     ?= $(shell nproc)
 CROSSING := ff_lowsupply,ss_cold_low_rc,ff_high_rc,ss_hot
+MODEL    ?= build/signoff/model_tt/spec/model/tt/parameters.json
 BENCHES  := osc_1m osc_4m range_switch ccii_port ccii_ring ccii_loop cm_rail_loop bias_start zservo_port
 
-.PHONY: all schematics netlists layout picture bench tests signoff signoff-core check ci crossings mismatch200 schematic clean
+.PHONY: all schematics netlists layout picture bench tests signoff signoff-core check ci crossings mismatch200 schematic sensitivities clean
 
 all: netlists
 
@@ -112,6 +113,11 @@ schematic: netlists build/melquad_schematic.toml
 	    > build/schematic.log 2>&1; status=$$?; cat build/schematic.log; \
 	sh runs/schematic_port.sh build/signoff/schematic; port=$$?; \
 	test $$status -ne 0 && exit $$status; exit $$port
+
+# Reads the parameters of an earlier model run, by default the tt run of
+# `signoff sim signoff/melquad.toml model --corner tt --out build/signoff/model_tt`.
+sensitivities:
+	$(PYTHON) -m model.sensitivity $(MODEL)
 
 clean:
 	rm -rf build
