@@ -102,6 +102,8 @@ def evaluate(folder, corner, netlist):
         ("stage_term_deg",        prediction.stage_term_deg),
         ("node_term_deg",         prediction.node_term_deg),
         ("coupling_term_deg",     prediction.coupling_term_deg),
+        ("buffer_term_deg",       prediction.buffer_term_deg),
+        ("model_node_imbalance_pct", prediction.node_imbalance_pct),
         ("common_loss_us",        1e6 * prediction.common_loss_s),
         ("ctrl_v",                ctrl),
     ]

@@ -162,7 +162,8 @@ def parameters(corner, core_folder, core_figures, node_folder, coupling, outputs
                           ("mirror_re", "mirror_im")) for k in (1, 2)]
     zout = read_table(core_folder / "zout.txt", ("zout1_g", "zout2_g"))
     noises = [read_table(core_folder / f"noise{k}.txt", ("onoise_spectrum",)) for k in (1, 2)]
-    nodes = [read_table(node_folder / f"node_{name}.txt", ("node_g", "node_b", "buffer"))
+    nodes = [read_table(node_folder / f"node_{name}.txt",
+                        ("node_g", "node_b", "buffer_re", "buffer_im", "cross_re", "cross_im"))
              for name in ("i", "q")]
     frequencies = grid(responses + mirrors + [zout] + noises + nodes)
 
@@ -190,8 +191,10 @@ def parameters(corner, core_folder, core_figures, node_folder, coupling, outputs
     node_parameters = tuple(Node(
         conductance=table["node_g"],
         capacitance=table["node_b"] / omega,
-        buffer_gain=table["buffer"],
-        amplitude=output / float(np.interp(tone_hz, frequencies, table["buffer"])),
+        buffer=complex_column(table, "buffer"),
+        buffer_cross=complex_column(table, "cross"),
+        amplitude=output / float(np.interp(tone_hz, frequencies,
+                                           np.abs(complex_column(table, "buffer")))),
     ) for table, output in zip(nodes, outputs))
 
     return Parameters(corner=corner, frequencies=frequencies, coupling=coupling,

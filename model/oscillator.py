@@ -31,9 +31,18 @@ error, and only the difference of the node conductances remains. The
 magnitudes give
 
     w0^2    = a1 a2 / (C1 C2)
-    A_I/A_Q = sqrt(a1 C2 / (a2 C1)) b_I / b_Q
+    A_I/A_Q = sqrt(a1 C2 / (a2 C1))
 
-with a_k = |A_k| and b the buffer gains, to first order in the angles.
+with a_k = |A_k|, to first order in the angles. The benches read I and Q
+at the buffer outputs. Both buffers take their bias from the iref line, so
+each output carries a small part of the other node as well:
+
+    out_I = b_I V_I + x_Q V_Q
+    out_Q = x_I V_I + b_Q V_Q
+
+with b each buffer's own gain and x_k the other output's response to node k,
+both complex. The reported phase error and imbalance are those of out_Q
+against out_I.
 
 The phase noise is a white-noise estimate. A current impulse on node k moves
 the phase by its charge over C_k A_k times sin or cos of the phase, an
@@ -63,15 +72,17 @@ class StagePhase:
 
 @dataclass
 class Prediction:
-    frequency_hz:      float
-    phase_error_deg:   float
-    imbalance_pct:     float
-    phase_noise_dbc:   float
-    stage_term_deg:    float
-    node_term_deg:     float
-    coupling_term_deg: float
-    common_loss_s:     float
-    stages:            tuple
+    frequency_hz:       float
+    phase_error_deg:    float
+    imbalance_pct:      float
+    phase_noise_dbc:    float
+    stage_term_deg:     float
+    node_term_deg:      float
+    coupling_term_deg:  float
+    buffer_term_deg:    float
+    node_imbalance_pct: float
+    common_loss_s:      float
+    stages:             tuple
 
 
 # -----------------------------------------------------------------------------
@@ -151,13 +162,20 @@ def phase_terms(parameters, frequency):
     return stage_term, node_term, coupling_term, common
 
 
-def amplitude_ratio(parameters, frequency):
-    """A_I / A_Q at the buffer outputs."""
+def node_ratio(parameters, frequency, node_error):
+    """V_Q / V_I, from the amplitude ratio and the quadrature error in radians."""
     gains = [stage_gain(parameters, k, frequency) for k in (0, 1)]
     capacitances = [node_value(parameters, k, "capacitance", frequency) for k in (0, 1)]
-    buffers = [node_value(parameters, k, "buffer_gain", frequency) for k in (0, 1)]
-    nodes = math.sqrt(gains[0] * capacitances[1] / (gains[1] * capacitances[0]))
-    return nodes * buffers[0] / buffers[1]
+    amplitude = math.sqrt(gains[1] * capacitances[0] / (gains[0] * capacitances[1]))
+    return amplitude * complex(math.cos(math.pi / 2 + node_error), math.sin(math.pi / 2 + node_error))
+
+
+def outputs(parameters, frequency, ratio):
+    """Buffer outputs for V_I = 1 and V_Q = ratio. Each node reaches its own
+    output and, through the buffers' shared bias, the other one."""
+    own = [node_value(parameters, k, "buffer", frequency) for k in (0, 1)]
+    cross = [node_value(parameters, k, "buffer_cross", frequency) for k in (0, 1)]
+    return own[0] + cross[1] * ratio, cross[0] + own[1] * ratio
 
 
 def imbalance_pct(ratio):
@@ -182,14 +200,20 @@ def phase_noise_dbc(parameters, frequency, offset=OFFSET_HZ, noises=None):
 def predict(parameters):
     f0 = frequency(parameters)
     stage_term, node_term, coupling_term, common = phase_terms(parameters, f0)
+    node_error = stage_term + node_term + coupling_term
+    ratio = node_ratio(parameters, f0, node_error)
+    out_i, out_q = outputs(parameters, f0, ratio)
+    output_error = float(np.angle(out_q / out_i)) - math.pi / 2
     prediction = Prediction(
         frequency_hz=f0,
-        phase_error_deg=math.degrees(stage_term + node_term + coupling_term),
-        imbalance_pct=imbalance_pct(amplitude_ratio(parameters, f0)),
+        phase_error_deg=math.degrees(output_error),
+        imbalance_pct=imbalance_pct(abs(out_i) / abs(out_q)),
         phase_noise_dbc=phase_noise_dbc(parameters, f0),
         stage_term_deg=math.degrees(stage_term),
         node_term_deg=math.degrees(node_term),
         coupling_term_deg=math.degrees(coupling_term),
+        buffer_term_deg=math.degrees(output_error - node_error),
+        node_imbalance_pct=imbalance_pct(1 / abs(ratio)),
         common_loss_s=common,
         stages=tuple(stage_phase(parameters, k, f0) for k in (0, 1)),
     )

@@ -37,10 +37,13 @@ class Stage:
 
 @dataclass(frozen=True)
 class Node:
-    conductance: np.ndarray
-    capacitance: np.ndarray
-    buffer_gain: np.ndarray
-    amplitude:   float
+    """One integrating node. buffer is the node's own output over the node
+    voltage, and buffer_cross the other output over the same voltage."""
+    conductance:  np.ndarray
+    capacitance:  np.ndarray
+    buffer:       np.ndarray
+    buffer_cross: np.ndarray
+    amplitude:    float
 
 
 @dataclass(frozen=True)
@@ -106,7 +109,8 @@ def from_dict(data):
         nodes.append(Node(
             conductance=node.array("conductance_s", points),
             capacitance=node.array("capacitance_f", points, positive=True),
-            buffer_gain=node.array("buffer_gain", points, positive=True),
+            buffer=node.response("buffer", points),
+            buffer_cross=node.response("buffer_cross", points),
             amplitude=node.number("amplitude_v", positive=True),
         ))
 
@@ -192,7 +196,8 @@ def to_dict(parameters):
         "nodes": {name: {
             "conductance_s": listed(node.conductance),
             "capacitance_f": listed(node.capacitance),
-            "buffer_gain":   listed(node.buffer_gain),
+            "buffer":        response(node.buffer),
+            "buffer_cross":  response(node.buffer_cross),
             "amplitude_v":   node.amplitude,
         } for name, node in zip(NODES, parameters.nodes)},
     }

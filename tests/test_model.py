@@ -37,9 +37,10 @@ def stage(gain=GAIN, z_gain=1.0, lag_deg=0.0, follower_deg=0.0, mirror_deg=0.0,
                  z_conductance=flat(1e-7), z_noise=flat(noise))
 
 
-def node(capacitance=CAPACITANCE, conductance=0.0, buffer=0.9, amplitude=AMPLITUDE):
+def node(capacitance=CAPACITANCE, conductance=0.0, buffer=0.9, cross=0.0, amplitude=AMPLITUDE):
     return Node(conductance=flat(conductance), capacitance=flat(capacitance),
-                buffer_gain=flat(buffer), amplitude=amplitude)
+                buffer=flat(complex(buffer)), buffer_cross=flat(complex(cross)),
+                amplitude=amplitude)
 
 
 def model(stages=None, nodes=None, coupling=0.0):
@@ -140,6 +141,23 @@ def test_imbalance_from_capacitance_and_buffers():
     ratio = math.sqrt(1 / 1.02) * 0.91 / 0.90
     prediction = oscillator.predict(model(nodes=nodes))
     assert prediction.imbalance_pct == pytest.approx(200 * (ratio - 1) / (ratio + 1), rel=1e-9)
+
+
+def test_buffer_crosstalk_in_phase_turns_the_outputs():
+    cross = 0.004
+    prediction = oscillator.predict(model(nodes=[node(cross=cross), node(cross=cross)]))
+    assert prediction.phase_error_deg == pytest.approx(-2 * math.degrees(math.atan(cross / 0.9)),
+                                                       rel=1e-9)
+    assert prediction.buffer_term_deg == pytest.approx(prediction.phase_error_deg, rel=1e-9)
+    assert prediction.imbalance_pct == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_buffer_crosstalk_in_quadrature_splits_the_amplitudes(sign):
+    cross = sign * 0.004j
+    prediction = oscillator.predict(model(nodes=[node(cross=cross), node(cross=cross)]))
+    assert prediction.imbalance_pct == pytest.approx(-200 * sign * 0.004 / 0.9, rel=1e-9)
+    assert prediction.phase_error_deg == pytest.approx(0.0, abs=1e-9)
 
 
 def test_imbalance_as_the_bench_reports_it():

@@ -71,23 +71,30 @@ echo "op_out_i_v = $&v(out_i)"
 echo "op_out_q_v = $&v(out_q)"
 
 * -----------------------------------------------------------------------------
-* Admittance and buffer gain, one node at a time
+* Admittance and buffer gains, one node at a time. The buffers share the
+* iref line, so each node also reaches the other output.
 * -----------------------------------------------------------------------------
 
 alter @vni[acmag] = 1
 ac lin 13 1k 6meg
 let node_g = real(-i(vni))
 let node_b = imag(-i(vni))
-let buffer = abs(out_i / node_i)
-wrdata node_i.txt node_g node_b buffer
+let buffer_re = real(out_i / node_i)
+let buffer_im = imag(out_i / node_i)
+let cross_re = real(out_q / node_i)
+let cross_im = imag(out_q / node_i)
+wrdata node_i.txt node_g node_b buffer_re buffer_im cross_re cross_im
 alter @vni[acmag] = 0
 
 alter @vnq[acmag] = 1
 ac lin 13 1k 6meg
 let node_g = real(-i(vnq))
 let node_b = imag(-i(vnq))
-let buffer = abs(out_q / node_q)
-wrdata node_q.txt node_g node_b buffer
+let buffer_re = real(out_q / node_q)
+let buffer_im = imag(out_q / node_q)
+let cross_re = real(out_i / node_q)
+let cross_im = imag(out_i / node_q)
+wrdata node_q.txt node_g node_b buffer_re buffer_im cross_re cross_im
 alter @vnq[acmag] = 0
 
 * -----------------------------------------------------------------------------
