@@ -480,3 +480,286 @@ read a THD of I or Q over 1% (1.53% at most), though every corner reads
 them. Their node offsets are small, so the cause is not the offset; it is
 not isolated, and the case stays open in signoff/pending
 (thd_1m_under_mismatch).
+
+9 Model
+-------
+
+The Python model (package model) predicts the frequency, phase error and
+imbalance of the 4 MHz range and estimates its phase noise from block
+simulations of the extracted core and of the blocks that load its nodes. The
+command bench ``model`` makes those simulations at its corner, runs osc_4m's
+deck on the same netlist, measures it with the measurement package, and
+prints the model beside the transistors. model_frequency holds the model's
+frequency within 3% of the transistors at each corner.
+
+9.1 Equations
+~~~~~~~~~~~~~
+
+Stage 1 drives node I from node Q through its Z+ output, and stage 2 drives
+node Q from node I through its Z- output. Each stage passes
+A = alpha g m exp(-j phi), with g = 1 / (R + Rx) and the Z gain alpha taken
+at 1 kHz, m the stage's gain at the tone over its gain at 1 kHz, and phi its
+excess phase. Each node has its own conductance G and capacitance C, and the
+two nodes are joined by the wiring capacitance C_iq. The model uses the
+following relations, with a = |A|, theta = G / (omega C) and
+c = omega C_iq / a.
+
+.. list-table:: Model equations
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Relation
+   * - Frequency
+     - omega0^2 = a1 a2 / (C1 C2), each term read at omega0
+   * - Loop phase
+     - theta1 + theta2 = phi1 + phi2 + c2 - c1, met by the common loss
+       that the amplitude loop adds to both nodes
+   * - Node phase error
+     - (phi1 - phi2) / 2 + (theta2 - theta1) / 2 - (c1 + c2) / 2
+   * - Node amplitude ratio
+     - A_I / A_Q = sqrt(a1 C2 / (a2 C1))
+   * - Outputs
+     - out_I = b_I V_I + x_Q V_Q and out_Q = x_I V_I + b_Q V_Q
+   * - Phase noise at 100 kHz
+     - sum over the stages of S / (4 C^2 A^2 domega^2)
+
+The node equations are (G1 + j omega C1) V_I = (A1 + j omega C_iq) V_Q and
+(G2 + j omega C2) V_Q = (-A2 + j omega C_iq) V_I, where C1 and C2 are read
+with the other node grounded and so hold C_iq. The first turns Q against I by
+90 deg + phi1 - theta1 - c1 and the second by 90 deg + theta2 - phi2 - c2.
+Both must hold, which gives the loop phase, and their mean gives the node
+phase error. The phase error is the angle by which Q leads I less 90 deg,
+the sign of osc_4m's phase_error_deg. Q leads I in every transistor run,
+and the bench fails if it does not. The coupling is a loss of
++omega C_iq on one node and -omega C_iq on the other, so it turns Q by
+about -C_iq / C. The common loss drops out of the phase error when the node
+capacitances are equal, and only the difference of the node conductances
+remains.
+
+The benches read I and Q at the buffer outputs. Both buffers take their bias
+from the iref line, so each output also carries a small part of the other
+node (x above, with b each buffer's own gain, both complex). The reported
+phase error and imbalance are those of out_Q against out_I, and the
+imbalance is 100 (A_I - A_Q) divided by their mean, as osc_4m prints it.
+
+The phase noise is a white-noise estimate. A charge q injected on a node
+turns the phase by q / (C A) times the sine or cosine of the phase, an
+impulse sensitivity of rms 1/sqrt(2), so each stage's Z noise S (A^2/Hz near
+the tone) gives S / (4 C^2 A^2 domega^2). Flicker noise, the other blocks'
+noise and any correlation through the shared bias are left out, so the
+figure is an estimate and not a bound.
+
+9.2 Parameters
+~~~~~~~~~~~~~~
+
+The bench writes every parameter to parameters.json in its run folder, and
+the model reads that file back, failing on a missing, incomplete or garbled
+file or on a value that is not finite. Every response is taken from 0.5 MHz
+to 6 MHz in 0.5 MHz steps, and the model reads it at its own frequency. The
+parameters come from the following runs.
+
+.. list-table:: Model parameters and the runs that give them
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Parameter
+     - Run (ngspice, extracted core, the bench's corner)
+   * - g, alpha, Rx
+     - Core with the bias cell, 4 MHz range, Y and Z at 0.6 V, both stages
+       from one operating point (model/decks/core.sp). g is the bank
+       current over Y at 1 kHz, alpha the Z current over the bank current,
+       and Rx is 1 / g less the drawn string of the port bench.
+   * - Excess phase and m
+     - The same run, Z current over Y from Z+ of stage 1 and Z- of stage 2.
+       The follower's lag is the phase of X against Y. The mirror's lag
+       comes from a second run that injects a current at X with Y held, so
+       that X barely moves. The lead of the X capacitance is the net less
+       those two.
+   * - Z noise
+     - .noise of each loop output's Z current, Y held, Sparse solver.
+   * - G and C of each node
+     - Core wired as in the oscillator with both loss cells, both offset
+       servos and both buffers with their loads, the loss cells' ctrl held
+       at the transistor run's settled level, each node held by a source
+       and driven in turn (model/decks/nodes.sp).
+   * - b and x
+     - The same run, each output over the driven node.
+   * - C_iq
+     - Sum of the extracted Cw lines between node_i and node_q.
+   * - Node amplitude
+     - The transistor run's output amplitudes over the buffer gains.
+
+The amplitude loop, not the model, sets ctrl and the amplitude, so both are
+taken from the transistor run. Neither enters the frequency, and the ctrl
+level only sets the part of G that is equal on both nodes.
+
+9.3 Model against the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/melquad.toml model --corner NAME --out
+build/signoff/model_NAME`` was run at tt, slow_cold and fast_hot on
+2026-12-25 at the design revision that carries this section. The model
+column is the model fed by that run's block simulations, and the extracted
+column is osc_4m's deck in the same run, both on the extracted core.
+
+.. list-table:: Model against the extracted transistors, 4 MHz range
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Frequency, model and extracted
+     - 3.994 MHz, 4.011 MHz
+     - 3.251 MHz, 3.257 MHz
+     - 5.027 MHz, 5.066 MHz
+   * - freq_error_pct (model_frequency, within 3%)
+     - -0.41%
+     - -0.18%
+     - -0.76%
+   * - Phase error, model and extracted
+     - 0.09 deg, 0.36 deg
+     - -0.03 deg, 0.15 deg
+     - 0.20 deg, 0.53 deg
+   * - Imbalance, model and extracted
+     - -0.07%, 0.19%
+     - 0.07%, 0.48%
+     - -0.27%, -0.25%
+   * - phase_noise_dbc (stretch, -100 dBc/Hz)
+     - -94.2 dBc/Hz
+     - -96.3 dBc/Hz
+     - -91.9 dBc/Hz
+
+The terms of the model's phase error and imbalance are listed below from the
+same runs. The node phase error is the sum of the first three rows.
+
+.. list-table:: Terms of the model at the three corners
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Term
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Stages, (phi1 - phi2) / 2
+     - 0.22 deg
+     - 0.18 deg
+     - 0.25 deg
+   * - Node conductances
+     - -0.14 deg
+     - -0.13 deg
+     - -0.17 deg
+   * - Coupling, 33.9 fF
+     - -0.47 deg
+     - -0.43 deg
+     - -0.52 deg
+   * - Buffer crosstalk
+     - 0.49 deg
+     - 0.34 deg
+     - 0.65 deg
+   * - Node imbalance
+     - -0.81%
+     - -0.66%
+     - -0.97%
+   * - Excess phase of stage 1 (follower lag, mirror lag, less the X lead)
+     - 0.68 deg (3.92, 1.66, -4.90)
+     - 0.37 deg (3.79, 1.34, -4.75)
+     - 1.07 deg (3.90, 2.18, -5.02)
+   * - Excess phase of stage 2
+     - 0.25 deg (3.85, 1.20, -4.80)
+     - 0.00 deg (3.72, 0.94, -4.66)
+     - 0.56 deg (3.81, 1.64, -4.90)
+   * - Z gain, stage 1 and stage 2
+     - 1.0024, 1.0075
+     - 1.0009, 1.0041
+     - 1.0013, 1.0092
+   * - Node capacitance, I and Q
+     - 4141 fF, 4088 fF
+     - 4596 fF, 4542 fF
+     - 3726 fF, 3675 fF
+
+The frequency is met at every corner with at least 2.2% of margin, and the
+model reads 0.2% to 0.8% low.
+
+9.4 Where the model misses
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model's phase error is 0.18 deg (slow_cold) to 0.32 deg (fast_hot) below
+the transistors', and its imbalance is 0.26% (tt) and 0.41% (slow_cold)
+below them, while at fast_hot it is within 0.02%.
+
+Two checks were run outside the bench on the tt run's netlist. First, the
+full two-port of the node circuit was taken from the node run (both node
+currents for each driven node) and solved for the loop without the stage
+parameters. It gives 3.994 MHz, -0.38 deg and -0.79% at the nodes, the same
+as the model's 3.994 MHz, -0.38 deg and -0.81%, so the model composes its
+parameters correctly. Second, the node run was repeated as a transient with
+both nodes driven in quadrature at 172 mV and 4.011 MHz, and its source
+currents were solved for the loop by one Newton step on the small-signal
+two-port. The node phase error moves from -0.39 deg to -0.12 deg and the
+node imbalance from -0.79% to -0.45%, so at tt the large swing accounts
+for the whole phase error miss (0.26 deg of 0.27 deg). The same run reads
+the buffers at 0.45 deg and +1.17% against the small-signal 0.49 deg and
++0.74%, so in that run the imbalance overshoots the transistors'. The
+imbalance miss is therefore not explained. It is small against the
+imbalance spread under mismatch, 1.03% sigma at tt (section 6).
+
+The node capacitances differ by 53 fF at tt (1.3%), which puts -0.65% into
+the node imbalance. The bank nodes alone, the Y inputs alone and the Z
+outputs alone read equal on both stages (within 1 fF). The difference
+appears only when the core is wired as in the oscillator, with one stage's
+Y input, the other stage's Z output and the bank node on each node, so it is
+a cross term between the stages (node I reads 28 fF above the sum of its
+parts, node Q 25 fF below). Its path, probably a line that both conveyors
+share, is not isolated.
+
+The buffer crosstalk is larger than the 0.2 deg that the phase error budget
+gives the buffers (architecture, section 4). Each output carries 0.56% of the
+other node at tt, in both gain and phase, through the shared iref line. The
+coupling of 33.9 fF takes -0.47 deg and the buffers give back 0.49 deg, so
+the extracted phase error is low partly by that cancellation.
+
+9.5 Phase noise
+~~~~~~~~~~~~~~~
+
+The white-noise estimate is -91.9 dBc/Hz (fast_hot) to -96.3 dBc/Hz
+(slow_cold) at 100 kHz from the tone, short of the stretch row's
+-100 dBc/Hz by 4 dB to 8 dB. Stage 2's Z- output is the noisier, 15.0 pA/rtHz
+against 8.6 pA/rtHz for Z+ at tt, because of its extra mirror, and it gives
+three quarters of the total. The same estimate from the whole noise current
+into each node (every block on the node) reads within 1 dB
+(phase_noise_nodes_dbc). Meeting the row needs up to 2.5 times the product
+of capacitance and amplitude, or quieter mirrors.
+
+9.6 Sensitivities
+~~~~~~~~~~~~~~~~~
+
+``make sensitivities`` sweeps the parameters of the tt run above through the
+model, by -2 to +2 steps of each: Rx of stage 1 alone, the mismatch of alpha1
+against alpha2, and the mismatch of the two stages' excess phase. Its slopes
+are listed below.
+
+.. list-table:: Sensitivities at tt, from the model
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Swept parameter
+     - Phase error
+     - Imbalance
+   * - Rx of stage 1
+     - 0.000 deg/%
+     - -0.004 %/%
+   * - Z gain mismatch
+     - 0.000 deg/%
+     - 0.500 %/%
+   * - Excess phase mismatch
+     - 0.500 deg/deg
+     - 0.000 %/deg
+
+Rx is 0.7% of the stage's resistance, so a change of Rx alone moves the
+imbalance little, and it moves the phase error only through the lead of
+the X capacitance, which the model takes from its run rather than from Rx.
+The mismatch of the Z gains and of the excess phase each reach the outputs
+at half their value, as the loop's equations say.
