@@ -501,7 +501,7 @@ A = alpha g m exp(-j phi), with g = 1 / (R + Rx) and the Z gain alpha taken
 at 1 kHz, m the stage's gain at the tone over its gain at 1 kHz, and phi its
 excess phase. Each node has its own conductance G and capacitance C, and the
 two nodes are joined by the wiring capacitance C_iq. The model uses the
-following relations, with a = |A|, theta = G / (omega C) and
+following relations, with a the magnitude of A, theta = G / (omega C) and
 c = omega C_iq / a.
 
 .. list-table:: Model equations
@@ -518,11 +518,11 @@ c = omega C_iq / a.
    * - Node phase error
      - (phi1 - phi2) / 2 + (theta2 - theta1) / 2 - (c1 + c2) / 2
    * - Node amplitude ratio
-     - A_I / A_Q = sqrt(a1 C2 / (a2 C1))
+     - amplitude of node I over that of node Q = sqrt(a1 C2 / (a2 C1))
    * - Outputs
      - out_I = b_I V_I + x_Q V_Q and out_Q = x_I V_I + b_Q V_Q
    * - Phase noise at 100 kHz
-     - sum over the stages of S / (4 C^2 A^2 domega^2)
+     - sum over the stages of S / (4 C^2 V^2 domega^2)
 
 The node equations are (G1 + j omega C1) V_I = (A1 + j omega C_iq) V_Q and
 (G2 + j omega C2) V_Q = (-A2 + j omega C_iq) V_I, where C1 and C2 are read
@@ -541,12 +541,13 @@ The benches read I and Q at the buffer outputs. Both buffers take their bias
 from the iref line, so each output also carries a small part of the other
 node (x above, with b each buffer's own gain, both complex). The reported
 phase error and imbalance are those of out_Q against out_I, and the
-imbalance is 100 (A_I - A_Q) divided by their mean, as osc_4m prints it.
+imbalance is 100 times the difference of the I and Q amplitudes over their
+mean, as osc_4m prints it.
 
 The phase noise is a white-noise estimate. A charge q injected on a node
-turns the phase by q / (C A) times the sine or cosine of the phase, an
-impulse sensitivity of rms 1/sqrt(2), so each stage's Z noise S (A^2/Hz near
-the tone) gives S / (4 C^2 A^2 domega^2). Flicker noise, the other blocks'
+turns the phase by q / (C V) times the sine or cosine of the phase, with V
+the node's amplitude, an impulse sensitivity of rms 1/sqrt(2). Each stage's
+Z noise S (A^2/Hz near the tone) therefore gives S / (4 C^2 V^2 domega^2). Flicker noise, the other blocks'
 noise and any correlation through the shared bias are left out, so the
 figure is an estimate and not a bound.
 

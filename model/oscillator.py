@@ -30,8 +30,8 @@ at the loop's settled ctrl). With equal capacitances G drops out of the
 error, and only the difference of the node conductances remains. The
 magnitudes give
 
-    w0^2    = a1 a2 / (C1 C2)
-    A_I/A_Q = sqrt(a1 C2 / (a2 C1))
+    w0^2          = a1 a2 / (C1 C2)
+    |V_I| / |V_Q| = sqrt(a1 C2 / (a2 C1))
 
 with a_k = |A_k|, to first order in the angles. The benches read I and Q
 at the buffer outputs. Both buffers take their bias from the iref line, so
@@ -45,9 +45,10 @@ both complex. The reported phase error and imbalance are those of out_Q
 against out_I.
 
 The phase noise is a white-noise estimate. A current impulse on node k moves
-the phase by its charge over C_k A_k times sin or cos of the phase, an
-impulse sensitivity of rms 1/sqrt(2), so each stage's Z noise S_k (A^2/Hz at
-the tone) adds S_k / (4 C_k^2 A_k^2 dw^2) at an offset dw."""
+the phase by its charge over C_k V_k, with V_k the node's amplitude, times
+sin or cos of the phase, an impulse sensitivity of rms 1/sqrt(2). Each
+stage's Z noise S_k (A^2/Hz at the tone) adds S_k / (4 C_k^2 V_k^2 dw^2) at
+an offset dw."""
 
 import math
 from dataclasses import dataclass

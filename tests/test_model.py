@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import characterise, oscillator, parameters
+from model import characterise, oscillator, parameters, sensitivity
 from model.characterise import SimulationError
 from model.parameters import Node, ParameterError, Parameters, Stage
 
@@ -257,3 +257,15 @@ def test_deck_with_its_own_models_fails(tmp_path):
     deck.write_text("title\n.lib models.spice tt\n.end\n")
     with pytest.raises(SimulationError, match="includes a file"):
         characterise.compose(deck, "header.spice", "cells.spice")
+
+
+# -----------------------------------------------------------------------------
+# Sensitivities
+# -----------------------------------------------------------------------------
+
+def test_mismatch_reaches_the_outputs_at_half_its_value():
+    base = model()
+    _, phase_slope, _ = sensitivity.sweep(base, sensitivity.pole_mismatch)
+    _, _, imbalance_slope = sensitivity.sweep(base, sensitivity.z_gain_mismatch)
+    assert phase_slope == pytest.approx(0.5, rel=1e-6)
+    assert imbalance_slope == pytest.approx(0.5, rel=1e-3)
