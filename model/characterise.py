@@ -37,7 +37,7 @@ def compose(deck, header, netlist, parameters=None, top_level=False):
     body = []
     for line in lines[1:]:
         word = line.strip().lower()
-        if line.strip() == TOP_INCLUDE:
+        if line.strip() == TOP_INCLUDE and top_level:
             continue
         if word.startswith((".include", ".lib", ".inc ")):
             raise SimulationError(f"{deck} includes a file of its own: {line.strip()}")
