@@ -713,8 +713,12 @@ outputs alone read equal on both stages (within 1 fF). The difference
 appears only when the core is wired as in the oscillator, with one stage's
 Y input, the other stage's Z output and the bank node on each node, so it is
 a cross term between the stages (node I reads 28 fF above the sum of its
-parts, node Q 25 fF below). Its path, probably a line that both conveyors
-share, is not isolated.
+parts, node Q 25 fF below). Its path is the conveyors' shared bias lines. A
+stage driven at Y moves pb and nb, and the other stage's Z output, which sits
+on the same node, copies that at opposite signs on Z+ and Z-. With pb and nb
+held to their rails by 1 uF in the same core-only run, the capacitance
+difference falls from 52 fF to 5.5 fF and the conductance difference from
+0.49 uS to under 0.01 uS.
 
 The buffer crosstalk is larger than the 0.2 deg that the phase error budget
 gives the buffers (architecture, section 4). Each output carries 0.56% of the
