@@ -19,35 +19,36 @@ Iref    iref_src 0         10u
 Rref    iref     iref_src  1meg
 Cref    iref_src 0         1p
 
-* vcm stands for the rail cell
-Vcm     vcm_src  0         0.6
-Rcm     vcm      vcm_src   1
+Vref    vref_src 0         0.6
+Rvref   vref_src vref      10k
 
 * -----------------------------------------------------------------------------
 * Bias and core
 * -----------------------------------------------------------------------------
 
 xbias en iref pb nb ready ready_n vdd vss bias
+xrail vref vcm iref servo servo fvf fvf vdd vss cm_rail
 
-xcore y1 x1 x1 zp1 zn1 y2 x2 x2 zp2 zn2 node_i node_q vcm range_hi pb nb vdd vss
+* Vbank reads the banks' current into the rail, and the spare Z outputs
+* return to the rail beside it, as in the oscillator.
+xcore y1 x1 x1 zp1 vcm y2 x2 x2 vcm zn2 node_i node_q bank_rail range_hi pb nb vdd vss
 + melquad_core
+Vbank   bank_rail vcm      0
 
 * Y driven straight from its source, so that no source resistance adds noise
 Vy1     y1       0         dc 0.6 ac 0
 Vy2     y2       0         dc 0.6 ac 0
 
-* Z held at the rail, the sources read the Z currents
+* the loop's Z outputs held at 0.6 V, the sources read the Z currents
 Vzp1    zp1      0         dc 0.6 ac 0
-Vzn1    zn1      0         dc 0.6 ac 0
-Vzp2    zp2      0         dc 0.6 ac 0
 Vzn2    zn2      0         dc 0.6 ac 0
 
 * test current into X, zero at the operating point
 Ix1     0        x1        dc 0 ac 0
 Ix2     0        x2        dc 0 ac 0
 
-Rnode_i node_i   vcm_src   1meg
-Rnode_q node_q   vcm_src   1meg
+Rnode_i node_i   vcm       1meg
+Rnode_q node_q   vcm       1meg
 
 * Z currents of the loop's outputs as voltages, for .noise
 Hzp1    noise_zp1 0        Vzp1 1
@@ -79,8 +80,8 @@ echo "op_zn2_a = $&i(vzn2)"
 alter @vy1[acmag] = 1
 ac lin 13 1k 6meg
 let r_drawn = real(1 / i(vhi)[0])
-let g = real(i(vcm)[0] / (y1[0] - vcm[0]))
-let alpha = real(i(vzp1)[0] / i(vcm)[0])
+let g = real(i(vbank)[0] / (y1[0] - vcm[0]))
+let alpha = real(i(vzp1)[0] / i(vbank)[0])
 echo "r_drawn = $&r_drawn"
 echo "g1 = $&g"
 echo "alpha1 = $&alpha"
@@ -94,8 +95,8 @@ alter @vy1[acmag] = 0
 
 alter @vy2[acmag] = 1
 ac lin 13 1k 6meg
-let g = real(i(vcm)[0] / (y2[0] - vcm[0]))
-let alpha = real(-i(vzn2)[0] / i(vcm)[0])
+let g = real(i(vbank)[0] / (y2[0] - vcm[0]))
+let alpha = real(-i(vzn2)[0] / i(vbank)[0])
 echo "g2 = $&g"
 echo "alpha2 = $&alpha"
 let follower_re = real(x2 / y2)

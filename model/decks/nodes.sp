@@ -19,9 +19,10 @@ Iref    iref_src 0         10u
 Rref    iref     iref_src  1meg
 Cref    iref     0         1p
 
-* vcm stands for the rail cell, ctrl for the amplitude loop at its settled level
-Vcm     vcm_src  0         0.6
-Rcm     vcm      vcm_src   1
+Vref    vref_src 0         0.6
+Rvref   vref_src vref      10k
+
+* ctrl stands for the amplitude loop at its settled level
 Vctrl   ctrl     0         {ctrl}
 
 * -----------------------------------------------------------------------------
@@ -29,6 +30,7 @@ Vctrl   ctrl     0         {ctrl}
 * -----------------------------------------------------------------------------
 
 xbias en iref pb nb ready ready_n vdd vss bias
+xrail vref vcm iref servo servo fvf fvf vdd vss cm_rail
 
 xcore node_q x1 x1 node_i vcm node_i x2 x2 vcm node_q node_i node_q vcm range_hi pb nb
 + vdd vss melquad_core
@@ -49,7 +51,7 @@ Clq out_q 0 2p
 Ccq out_q acq 1n
 Rlq acq 0 5k
 
-* Each node is held at the rail by its own source, and the other node is
+* Each node is held at 0.6 V by its own source, and the other node is
 * grounded for AC while one is driven, so the coupling between the nodes
 * counts in both node capacitances.
 Vni     node_i   0         dc 0.6 ac 0
