@@ -117,6 +117,7 @@ def evaluate(folder, corner, netlist):
         phase = prediction.stages[k]
         figures += [
             (f"rx{k + 1}_ohm",            stage.rx_ohm),
+            (f"rail{k + 1}_ohm",          stage.rail_ohm),
             (f"z_gain{k + 1}",            stage.z_gain),
             (f"stage_gain{k + 1}",        abs(oscillator.at(stage.net, model.frequencies, f0))),
             (f"zout{k + 1}_mohm",         1e-6 / stage.z_conductance[0]),

@@ -178,9 +178,10 @@ def parameters(corner, core_folder, core_figures, node_folder, coupling, outputs
     omega = 2 * math.pi * frequencies
 
     stages = tuple(Stage(
-        conductance=figure(core_figures, f"g{k}", "core"),
-        z_gain=figure(core_figures, f"alpha{k}", "core"),
         drawn_ohm=figure(core_figures, "r_drawn", "core"),
+        rx_ohm=figure(core_figures, f"rx{k}", "core"),
+        rail_ohm=figure(core_figures, f"rail{k}", "core"),
+        z_gain=figure(core_figures, f"alpha{k}", "core"),
         follower=complex_column(responses[k - 1], "follower"),
         mirror=complex_column(mirrors[k - 1], "mirror"),
         net=complex_column(responses[k - 1], "net"),

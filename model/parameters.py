@@ -21,9 +21,10 @@ class ParameterError(Exception):
 class Stage:
     """One conveyor and its bank. Responses are complex over the frequency
     grid, normalised to their 1 kHz value."""
-    conductance:   float
-    z_gain:        float
     drawn_ohm:     float
+    rx_ohm:        float
+    rail_ohm:      float
+    z_gain:        float
     follower:      np.ndarray
     mirror:        np.ndarray
     net:           np.ndarray
@@ -31,8 +32,9 @@ class Stage:
     z_noise:       np.ndarray
 
     @property
-    def rx_ohm(self):
-        return 1.0 / self.conductance - self.drawn_ohm
+    def conductance(self):
+        """g = 1 / (R + Rx), with the rail's share of the stage's own current."""
+        return 1.0 / (self.drawn_ohm + self.rx_ohm + self.rail_ohm)
 
 
 @dataclass(frozen=True)
@@ -93,15 +95,18 @@ def from_dict(data):
     for name in STAGES:
         stage = record.child("stages").child(name)
         stages.append(Stage(
-            conductance=stage.number("conductance_s", positive=True),
-            z_gain=stage.number("z_gain", positive=True),
             drawn_ohm=stage.number("drawn_ohm", positive=True),
+            rx_ohm=stage.number("rx_ohm"),
+            rail_ohm=stage.number("rail_ohm"),
+            z_gain=stage.number("z_gain", positive=True),
             follower=stage.response("follower", points),
             mirror=stage.response("mirror", points),
             net=stage.response("net", points),
             z_conductance=stage.array("z_conductance_s", points),
             z_noise=stage.array("z_noise_a_rthz", points, positive=True),
         ))
+        if stages[-1].drawn_ohm + stages[-1].rx_ohm + stages[-1].rail_ohm <= 0:
+            raise ParameterError(f"stage {name} has no positive resistance")
 
     nodes = []
     for name in NODES:
@@ -184,9 +189,10 @@ def to_dict(parameters):
         "frequency_hz": listed(parameters.frequencies),
         "coupling_f": parameters.coupling,
         "stages": {name: {
-            "conductance_s":   stage.conductance,
-            "z_gain":          stage.z_gain,
             "drawn_ohm":       stage.drawn_ohm,
+            "rx_ohm":          stage.rx_ohm,
+            "rail_ohm":        stage.rail_ohm,
+            "z_gain":          stage.z_gain,
             "follower":        response(stage.follower),
             "mirror":          response(stage.mirror),
             "net":             response(stage.net),

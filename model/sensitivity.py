@@ -21,9 +21,7 @@ STEPS = (-2.0, -1.0, 0.0, 1.0, 2.0)
 
 def rx_of_stage_1(base, percent):
     """Rx of stage 1 alone moved by percent, the drawn resistor kept."""
-    stage = base.stages[0]
-    rx = stage.rx_ohm * (1 + percent / 100)
-    return base.with_stage(0, conductance=1 / (stage.drawn_ohm + rx))
+    return base.with_stage(0, rx_ohm=base.stages[0].rx_ohm * (1 + percent / 100))
 
 
 def z_gain_mismatch(base, percent):

@@ -30,7 +30,7 @@ def flat(value):
 
 def stage(gain=GAIN, z_gain=1.0, lag_deg=0.0, follower_deg=0.0, mirror_deg=0.0,
           magnitude=1.0, noise=NOISE):
-    return Stage(conductance=gain / z_gain, z_gain=z_gain, drawn_ohm=9000.0,
+    return Stage(drawn_ohm=z_gain / gain - 80.0, rx_ohm=70.0, rail_ohm=10.0, z_gain=z_gain,
                  follower=flat(complex(np.exp(-1j * math.radians(follower_deg)))),
                  mirror=flat(complex(np.exp(-1j * math.radians(mirror_deg)))),
                  net=flat(complex(magnitude * np.exp(-1j * math.radians(lag_deg)))),

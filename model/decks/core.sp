@@ -75,15 +75,19 @@ echo "op_zn2_a = $&i(vzn2)"
 * -----------------------------------------------------------------------------
 * Y stimulus, one stage at a time. Point 0 is 1 kHz, the rest run from
 * 0.5 MHz to 6 MHz, so that the model reads each part at its own frequency.
+* The rail moves with the banks' and spare Z outputs' current, which nearly
+* cancels for stage 1 and adds for stage 2, so its share is kept apart.
 * -----------------------------------------------------------------------------
 
 alter @vy1[acmag] = 1
 ac lin 13 1k 6meg
 let r_drawn = real(1 / i(vhi)[0])
-let g = real(i(vbank)[0] / (y1[0] - vcm[0]))
+let rx = real((y1[0] - vcm[0]) / i(vbank)[0]) - r_drawn
+let rail = real(vcm[0] / i(vbank)[0])
 let alpha = real(i(vzp1)[0] / i(vbank)[0])
 echo "r_drawn = $&r_drawn"
-echo "g1 = $&g"
+echo "rx1 = $&rx"
+echo "rail1 = $&rail"
 echo "alpha1 = $&alpha"
 let follower_re = real(x1 / y1)
 let follower_im = imag(x1 / y1)
@@ -95,9 +99,12 @@ alter @vy1[acmag] = 0
 
 alter @vy2[acmag] = 1
 ac lin 13 1k 6meg
-let g = real(i(vbank)[0] / (y2[0] - vcm[0]))
+let r_drawn = real(1 / i(vhi)[0])
+let rx = real((y2[0] - vcm[0]) / i(vbank)[0]) - r_drawn
+let rail = real(vcm[0] / i(vbank)[0])
 let alpha = real(-i(vzn2)[0] / i(vbank)[0])
-echo "g2 = $&g"
+echo "rx2 = $&rx"
+echo "rail2 = $&rail"
 echo "alpha2 = $&alpha"
 let follower_re = real(x2 / y2)
 let follower_im = imag(x2 / y2)
