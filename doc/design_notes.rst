@@ -486,11 +486,11 @@ not isolated, and the case stays open in signoff/pending
 
 The Python model (package model) predicts the frequency, phase error and
 imbalance of the 4 MHz range and estimates its phase noise from block
-simulations of the extracted core and of the blocks that load its nodes. The
-command bench ``model`` makes those simulations at its corner, runs osc_4m's
-deck on the same netlist, measures it with the measurement package, and
-prints the model beside the transistors. model_frequency holds the model's
-frequency within 3% of the transistors at each corner.
+simulations of the extracted core and of the blocks on its nodes. The command
+bench ``model`` makes those simulations at its corner, runs osc_4m's deck on
+the same netlist, measures it with the measurement package, and prints the
+model beside the transistors. model_frequency holds the model's frequency
+within 3% of the transistors at each corner.
 
 9.1 Equations
 ~~~~~~~~~~~~~
@@ -547,9 +547,9 @@ mean, as osc_4m prints it.
 The phase noise is a white-noise estimate. A charge q injected on a node
 turns the phase by q / (C V) times the sine or cosine of the phase, with V
 the node's amplitude, an impulse sensitivity of rms 1/sqrt(2). Each stage's
-Z noise S (A^2/Hz near the tone) therefore gives S / (4 C^2 V^2 domega^2). Flicker noise, the other blocks'
-noise and any correlation through the shared bias are left out, so the
-figure is an estimate and not a bound.
+Z noise S (A^2/Hz near the tone) therefore gives S / (4 C^2 V^2 domega^2).
+Flicker noise, the other blocks' noise and any correlation through the
+shared bias are left out, so the figure is an estimate and not a bound.
 
 9.2 Parameters
 ~~~~~~~~~~~~~~
@@ -567,10 +567,13 @@ parameters come from the following runs.
    * - Parameter
      - Run (ngspice, extracted core, the bench's corner)
    * - g, alpha, Rx
-     - Core with the bias cell, 4 MHz range, Y and Z at 0.6 V, both stages
-       from one operating point (model/decks/core.sp). g is the bank
-       current over Y at 1 kHz, alpha the Z current over the bank current,
-       and Rx is 1 / g less the drawn string of the port bench.
+     - Core with the bias and rail cells, 4 MHz range, Y and the loop's Z
+       outputs at 0.6 V, the spare Z outputs on the rail, both stages from
+       one operating point (model/decks/core.sp). At 1 kHz, Rx is Y less
+       the rail over the bank current, less the drawn string of the port
+       bench, the rail's share is the rail's own movement over the bank
+       current, and alpha is the Z current over the bank current. g is one
+       over the sum of the three resistances.
    * - Excess phase and m
      - The same run, Z current over Y from Z+ of stage 1 and Z- of stage 2.
        The follower's lag is the phase of X against Y. The mirror's lag
@@ -580,10 +583,11 @@ parameters come from the following runs.
    * - Z noise
      - .noise of each loop output's Z current, Y held, Sparse solver.
    * - G and C of each node
-     - Core wired as in the oscillator with both loss cells, both offset
-       servos and both buffers with their loads, the loss cells' ctrl held
-       at the transistor run's settled level, each node held by a source
-       and driven in turn (model/decks/nodes.sp).
+     - Core wired as in the oscillator with the bias and rail cells, both
+       loss cells, both offset servos and both buffers with their loads,
+       the loss cells' ctrl held at the transistor run's settled level,
+       each node held at 0.6 V by a source and driven in turn
+       (model/decks/nodes.sp).
    * - b and x
      - The same run, each output over the driven node.
    * - C_iq
@@ -613,28 +617,29 @@ column is osc_4m's deck in the same run, both on the extracted core.
      - slow_cold
      - fast_hot
    * - Frequency, model and extracted
-     - 3.994 MHz, 4.011 MHz
-     - 3.251 MHz, 3.257 MHz
-     - 5.027 MHz, 5.066 MHz
+     - 3.985 MHz, 4.011 MHz
+     - 3.243 MHz, 3.257 MHz
+     - 5.021 MHz, 5.066 MHz
    * - freq_error_pct (model_frequency, within 3%)
-     - -0.41%
-     - -0.18%
-     - -0.76%
+     - -0.65%
+     - -0.42%
+     - -0.89%
    * - Phase error, model and extracted
-     - 0.09 deg, 0.36 deg
-     - -0.03 deg, 0.15 deg
-     - 0.20 deg, 0.53 deg
+     - 0.13 deg, 0.36 deg
+     - -0.04 deg, 0.15 deg
+     - 0.41 deg, 0.53 deg
    * - Imbalance, model and extracted
-     - -0.07%, 0.19%
-     - 0.07%, 0.48%
-     - -0.27%, -0.25%
+     - 0.03%, 0.19%
+     - 0.34%, 0.48%
+     - -0.31%, -0.25%
    * - phase_noise_dbc (stretch, -100 dBc/Hz)
-     - -94.2 dBc/Hz
-     - -96.3 dBc/Hz
-     - -91.9 dBc/Hz
+     - -93.7 dBc/Hz
+     - -96.0 dBc/Hz
+     - -91.4 dBc/Hz
 
 The terms of the model's phase error and imbalance are listed below from the
-same runs. The node phase error is the sum of the first three rows.
+same runs. The node phase error is the sum of the first three rows, and the
+output phase error adds the fourth.
 
 .. list-table:: Terms of the model at the three corners
    :header-rows: 1
@@ -645,106 +650,120 @@ same runs. The node phase error is the sum of the first three rows.
      - slow_cold
      - fast_hot
    * - Stages, (phi1 - phi2) / 2
-     - 0.22 deg
+     - 0.20 deg
      - 0.18 deg
      - 0.25 deg
    * - Node conductances
-     - -0.14 deg
-     - -0.13 deg
-     - -0.17 deg
+     - -0.12 deg
+     - -0.16 deg
+     - -0.05 deg
    * - Coupling, 33.9 fF
      - -0.47 deg
-     - -0.43 deg
+     - -0.42 deg
      - -0.52 deg
    * - Buffer crosstalk
-     - 0.49 deg
-     - 0.34 deg
-     - 0.65 deg
+     - 0.52 deg
+     - 0.37 deg
+     - 0.73 deg
    * - Node imbalance
-     - -0.81%
-     - -0.66%
-     - -0.97%
+     - -0.61%
+     - -0.32%
+     - -0.85%
    * - Excess phase of stage 1 (follower lag, mirror lag, less the X lead)
-     - 0.68 deg (3.92, 1.66, -4.90)
-     - 0.37 deg (3.79, 1.34, -4.75)
-     - 1.07 deg (3.90, 2.18, -5.02)
+     - 0.68 deg (3.92, 1.64, -4.88)
+     - 0.38 deg (3.78, 1.33, -4.74)
+     - 1.06 deg (3.90, 2.18, -5.01)
    * - Excess phase of stage 2
-     - 0.25 deg (3.85, 1.20, -4.80)
-     - 0.00 deg (3.72, 0.94, -4.66)
-     - 0.56 deg (3.81, 1.64, -4.90)
+     - 0.27 deg (3.84, 1.21, -4.78)
+     - 0.02 deg (3.72, 0.95, -4.65)
+     - 0.57 deg (3.81, 1.65, -4.89)
    * - Z gain, stage 1 and stage 2
-     - 1.0024, 1.0075
-     - 1.0009, 1.0041
-     - 1.0013, 1.0092
+     - 1.0023, 1.0074
+     - 1.0009, 1.0040
+     - 1.0012, 1.0091
+   * - Rx, stage 1 and stage 2
+     - 72.1 Ohm, 72.2 Ohm
+     - 87.6 Ohm, 87.7 Ohm
+     - 65.8 Ohm, 66.3 Ohm
+   * - Rail's share, stage 2 (stage 1 under 0.01 Ohm)
+     - 0.17 Ohm
+     - 0.12 Ohm
+     - 0.44 Ohm
    * - Node capacitance, I and Q
-     - 4141 fF, 4088 fF
-     - 4596 fF, 4542 fF
-     - 3726 fF, 3675 fF
+     - 4143 fF, 4102 fF
+     - 4591 fF, 4565 fF
+     - 3726 fF, 3676 fF
 
-The frequency is met at every corner with at least 2.2% of margin, and the
-model reads 0.2% to 0.8% low.
+The frequency is met at every corner with at least 2.1% of margin, and the
+model reads 0.4% to 0.9% low.
 
 9.4 Where the model misses
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model's phase error is 0.18 deg (slow_cold) to 0.32 deg (fast_hot) below
-the transistors', and its imbalance is 0.26% (tt) and 0.41% (slow_cold)
-below them, while at fast_hot it is within 0.02%.
+The model's phase error is 0.12 deg (fast_hot) to 0.22 deg (tt) below the
+transistors', and its imbalance 0.06% (fast_hot) to 0.16% (tt) below them.
+Three checks were run outside the bench with the tt run's node deck.
 
-Two checks were run outside the bench on the tt run's netlist. First, the
-full two-port of the node circuit was taken from the node run (both node
-currents for each driven node) and solved for the loop without the stage
-parameters. It gives 3.994 MHz, -0.38 deg and -0.79% at the nodes, the same
-as the model's 3.994 MHz, -0.38 deg and -0.81%, so the model composes its
-parameters correctly. Second, the node run was repeated as a transient with
-both nodes driven in quadrature at 172 mV and 4.011 MHz, and its source
-currents were solved for the loop by one Newton step on the small-signal
-two-port. The node phase error moves from -0.39 deg to -0.12 deg and the
-node imbalance from -0.79% to -0.45%, so at tt the large swing accounts
-for the whole phase error miss (0.26 deg of 0.27 deg). The same run reads
-the buffers at 0.45 deg and +1.17% against the small-signal 0.49 deg and
-+0.74%, so in that run the imbalance overshoots the transistors'. The
-imbalance miss is therefore not explained. It is small against the
-imbalance spread under mismatch, 1.03% sigma at tt (section 6).
+First, both node currents were recorded for each driven node, and the
+resulting two-port was solved for the loop without the stage parameters. It
+gives -0.38 deg and -0.62% at the nodes, the same as the model's -0.39 deg
+and -0.61%, so the model composes its parameters correctly. It gives
+4.004 MHz against the model's 3.985 MHz, because each stage's gain reads
+0.46% higher in the whole node circuit than in the core run. With the
+buffers left out of the node circuit, stage 1 agrees within 0.03% and stage 2
+reads 0.42% low, so the buffers' swing reaches both stages through the iref
+line, and a further cross term, not isolated, lowers stage 2. The model
+leaves both out, and they account for about three quarters of its frequency
+error at tt.
 
-The node capacitances differ by 53 fF at tt (1.3%), which puts -0.65% into
-the node imbalance. The bank nodes alone, the Y inputs alone and the Z
-outputs alone read equal on both stages (within 1 fF). The difference
+Second, the node deck was run as a transient with both nodes driven in
+quadrature at 172 mV and 4.011 MHz, and its source currents were solved for
+the loop by one Newton step on the small-signal two-port. The node phase
+error moves from -0.38 deg to -0.08 deg and the buffers read 0.48 deg, so
+the output phase error comes to 0.40 deg against the transistors' 0.36 deg.
+The phase error miss therefore comes from the 172 mV swing, which the
+small-signal model does not see. The same run moves the node imbalance from
+-0.62% to -0.23% and reads the buffers at +1.07% against the small-signal
++0.64%, so it overshoots the transistors' imbalance (0.85% against 0.19%),
+and the imbalance miss is not explained. It is small against the imbalance
+spread under mismatch, 1.03% sigma at tt (section 6).
+
+Third, the node capacitances differ by 41 fF at tt (1.0%), which puts
+-0.50% into the node imbalance. The bank nodes alone, the Y inputs alone and
+the Z outputs alone read equal on both stages (within 1 fF). The difference
 appears only when the core is wired as in the oscillator, with one stage's
-Y input, the other stage's Z output and the bank node on each node, so it is
-a cross term between the stages (node I reads 28 fF above the sum of its
-parts, node Q 25 fF below). Its path is the conveyors' shared bias lines. A
-stage driven at Y moves pb and nb, and the other stage's Z output, which sits
-on the same node, copies that at opposite signs on Z+ and Z-. With pb and nb
-held to their rails by 1 uF in the same core-only run, the capacitance
+Y input, the other stage's Z output and the bank node on each node, and its
+path is the conveyors' shared bias lines. A stage driven at Y moves pb and
+nb, and the other stage's Z output, which sits on the same node, copies that
+at opposite signs on Z+ and Z-. In a core-only run with an ideal rail, the
 difference falls from 52 fF to 5.5 fF and the conductance difference from
-0.49 uS to under 0.01 uS.
+0.49 uS to under 0.01 uS when pb and nb are held to their rails by 1 uF.
 
 The buffer crosstalk is larger than the 0.2 deg that the phase error budget
 gives the buffers (architecture, section 4). Each output carries 0.56% of the
-other node at tt, in both gain and phase, through the shared iref line. The
-coupling of 33.9 fF takes -0.47 deg and the buffers give back 0.49 deg, so
-the extracted phase error is low partly by that cancellation.
+other node at tt through the shared iref line. The coupling of 33.9 fF takes
+-0.47 deg and the buffers give back 0.52 deg, so the extracted phase error is
+low partly by that cancellation.
 
 9.5 Phase noise
 ~~~~~~~~~~~~~~~
 
-The white-noise estimate is -91.9 dBc/Hz (fast_hot) to -96.3 dBc/Hz
+The white-noise estimate is -91.4 dBc/Hz (fast_hot) to -96.0 dBc/Hz
 (slow_cold) at 100 kHz from the tone, short of the stretch row's
--100 dBc/Hz by 4 dB to 8 dB. Stage 2's Z- output is the noisier, 15.0 pA/rtHz
-against 8.6 pA/rtHz for Z+ at tt, because of its extra mirror, and it gives
-three quarters of the total. The same estimate from the whole noise current
-into each node (every block on the node) reads within 1 dB
-(phase_noise_nodes_dbc). Meeting the row needs up to 2.5 times the product
+-100 dBc/Hz by 4 dB to 9 dB. Stage 2's Z- output is the noisier,
+15.6 pA/rtHz against 9.5 pA/rtHz for Z+ at tt, because of its extra mirror,
+and it gives about 70% of the total. The same estimate from the whole noise
+current into each node (every block on the node) reads within 0.7 dB
+(phase_noise_nodes_dbc). Meeting the row needs up to 2.8 times the product
 of capacitance and amplitude, or quieter mirrors.
 
 9.6 Sensitivities
 ~~~~~~~~~~~~~~~~~
 
 ``make sensitivities`` sweeps the parameters of the tt run above through the
-model, by -2 to +2 steps of each: Rx of stage 1 alone, the mismatch of alpha1
-against alpha2, and the mismatch of the two stages' excess phase. Its slopes
-are listed below.
+model in steps of -2 to +2 (percent or degrees): Rx of stage 1 alone, the
+mismatch of alpha1 against alpha2, and the mismatch of the two stages'
+excess phase. Its slopes are listed below.
 
 .. list-table:: Sensitivities at tt, from the model
    :header-rows: 1
