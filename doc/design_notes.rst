@@ -740,10 +740,10 @@ difference falls from 52 fF to 5.5 fF and the conductance difference from
 0.49 uS to under 0.01 uS when pb and nb are held to their rails by 1 uF.
 
 The buffer crosstalk is larger than the 0.2 deg that the phase error budget
-gives the buffers (architecture, section 4). Each output carries 0.56% of the
-other node at tt through the shared iref line. The coupling of 33.9 fF takes
--0.47 deg and the buffers give back 0.52 deg, so the extracted phase error is
-low partly by that cancellation.
+gives the buffers (Melquad architecture, section 4). At tt each output
+carries 0.58% of the other node through the shared iref line. The coupling
+of 33.9 fF takes -0.47 deg and the buffers give back 0.52 deg, so the
+extracted phase error is low partly by that cancellation.
 
 9.5 Phase noise
 ~~~~~~~~~~~~~~~
