@@ -497,9 +497,9 @@ within 3% of the transistors at each corner.
 
 Stage 1 drives node I from node Q through its Z+ output, and stage 2 drives
 node Q from node I through its Z- output. Each stage passes
-A = alpha g m exp(-j phi), with g = 1 / (R + Rx) and the Z gain alpha taken
-at 1 kHz, m the stage's gain at the tone over its gain at 1 kHz, and phi its
-excess phase. Each node has its own conductance G and capacitance C, and the
+A = alpha g m exp(-j phi), with g = 1 / (R + Rx + Rr) (Rr is the rail's
+share, under 0.5 Ohm) and the Z gain alpha taken at 1 kHz, m the stage's gain
+at the tone over its gain at 1 kHz, and phi its excess phase. Each node has its own conductance G and capacitance C, and the
 two nodes are joined by the wiring capacitance C_iq. The model uses the
 following relations, with a the magnitude of A, theta = G / (omega C) and
 c = omega C_iq / a.
@@ -530,8 +530,8 @@ with the other node grounded and so hold C_iq. The first turns Q against I by
 90 deg + phi1 - theta1 - c1 and the second by 90 deg + theta2 - phi2 - c2.
 Both must hold, which gives the loop phase, and their mean gives the node
 phase error. The phase error is the angle by which Q leads I less 90 deg,
-the sign of osc_4m's phase_error_deg. Q leads I in every transistor run,
-and the bench fails if it does not. The coupling is a loss of
+the sign of osc_4m's phase_error_deg. Q leads I in the transistor runs
+below, and the bench fails if it does not. The coupling is a loss of
 +omega C_iq on one node and -omega C_iq on the other, so it turns Q by
 about -C_iq / C. The common loss drops out of the phase error when the node
 capacitances are equal, and only the difference of the node conductances
@@ -596,8 +596,9 @@ parameters come from the following runs.
      - The transistor run's output amplitudes over the buffer gains.
 
 The amplitude loop, not the model, sets ctrl and the amplitude, so both are
-taken from the transistor run. Neither enters the frequency, and the ctrl
-level only sets the part of G that is equal on both nodes.
+taken from the transistor run. The amplitude enters only the phase-noise
+estimate. ctrl sets the part of G that is equal on both nodes and, through
+the loss pairs' gates, a small part of C.
 
 9.3 Model against the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -5,10 +5,10 @@
 
 Stage 1 drives node I from node Q through its Z+ output and stage 2 drives
 node Q from node I through its Z- output. Stage k passes
-A_k = alpha_k g_k m_k exp(-j phi_k), with g = 1 / (R + Rx) and alpha the Z gain
-at 1 kHz, m the stage's gain at the tone against its gain at 1 kHz, and phi
-its excess phase (follower lag plus mirror lag less the lead of the X
-capacitance). Node k has admittance G_k + j w C_k to the rail, read with the
+A_k = alpha_k g_k m_k exp(-j phi_k), with g = 1 / (R + Rx + Rr), Rr the rail's
+share of the stage's own current, alpha the Z gain at 1 kHz, m the stage's
+gain at the tone against its gain at 1 kHz, and phi its excess phase
+(follower lag plus mirror lag less the lead of the X capacitance). Node k has admittance G_k + j w C_k to the rail, read with the
 other node grounded, so that C_k holds the coupling C_iq, and C_iq also feeds
 j w C_iq of the other node's voltage in:
 
