@@ -54,10 +54,13 @@ def run_bench():
     # transient and core together, two ngspice runs at most
     transient = characterise.start("transient", folder / "transient", characterise.compose(
         characterise.OSCILLATOR, header, netlist, top_level=True))
-    core = characterise.start("core", folder / "core", characterise.compose(
-        characterise.DECKS / "core.sp", header, netlist))
-    characterise.finish(core, marker="core_done")
-    transient_figures = characterise.finish(transient)
+    try:
+        core = characterise.start("core", folder / "core", characterise.compose(
+            characterise.DECKS / "core.sp", header, netlist))
+        characterise.finish(core, marker="core_done")
+        transient_figures = characterise.finish(transient)
+    finally:
+        characterise.stop(transient)
     ctrl = characterise.figure(transient_figures, "ctrl_avg", "transient")
 
     # node loads at the loop's settled ctrl

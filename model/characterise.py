@@ -77,6 +77,15 @@ def finish(run, marker=None):
     return log_figures(run.folder, run.name, marker)
 
 
+def stop(run):
+    """End a run that is still going, so that a failed bench leaves none behind."""
+    if run.process.poll() is None:
+        run.process.terminate()
+        run.process.wait()
+    if not run.log.closed:
+        run.log.close()
+
+
 def log_figures(folder, name, marker=None):
     """Figures printed in a run's log. Fails on an ngspice error line or a
     missing end marker."""
