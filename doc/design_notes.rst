@@ -634,6 +634,314 @@ and LVS matches.
        wire, and the slot left 0.3 um.
      - The slot leaves 0.45 um on each side and 0.5 um at the ends.
 
+9 Model
+-------
+
+The Python model (package model) predicts the frequency, phase error and
+imbalance of the 4 MHz range and estimates its phase noise from block
+simulations of the extracted core and of the blocks on its nodes. The command
+bench ``model`` makes those simulations at its corner, runs osc_4m's deck on
+the same netlist, measures it with the measurement package, and prints the
+model beside the transistors. model_frequency holds the model's frequency
+within 3% of the transistors at each corner.
+
+9.1 Equations
+~~~~~~~~~~~~~
+
+Stage 1 drives node I from node Q through its Z+ output, and stage 2 drives
+node Q from node I through its Z- output. Each stage passes
+A = alpha g m exp(-j phi), with g = 1 / (R + Rx + Rr) (Rr is the rail's
+share, under 0.5 Ohm) and the Z gain alpha taken at 1 kHz, m the stage's gain
+at the tone over its gain at 1 kHz, and phi its excess phase. Each node has its own conductance G and capacitance C, and the
+two nodes are joined by the wiring capacitance C_iq. The model uses the
+following relations, with a the magnitude of A, theta = G / (omega C) and
+c = omega C_iq / a.
+
+.. list-table:: Model equations
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Relation
+   * - Frequency
+     - omega0^2 = a1 a2 / (C1 C2), each term read at omega0
+   * - Loop phase
+     - theta1 + theta2 = phi1 + phi2 + c2 - c1, met by the common loss
+       that the amplitude loop adds to both nodes
+   * - Node phase error
+     - (phi1 - phi2) / 2 + (theta2 - theta1) / 2 - (c1 + c2) / 2
+   * - Node amplitude ratio
+     - amplitude of node I over that of node Q = sqrt(a1 C2 / (a2 C1))
+   * - Outputs
+     - out_I = b_I V_I + x_Q V_Q and out_Q = x_I V_I + b_Q V_Q
+   * - Phase noise at 100 kHz
+     - sum over the stages of S / (4 C^2 V^2 domega^2)
+
+The node equations are (G1 + j omega C1) V_I = (A1 + j omega C_iq) V_Q and
+(G2 + j omega C2) V_Q = (-A2 + j omega C_iq) V_I, where C1 and C2 are read
+with the other node grounded and so hold C_iq. The first turns Q against I by
+90 deg + phi1 - theta1 - c1 and the second by 90 deg + theta2 - phi2 - c2.
+Both must hold, which gives the loop phase, and their mean gives the node
+phase error. The phase error is the angle by which Q leads I less 90 deg,
+the sign of osc_4m's phase_error_deg. Q leads I in the transistor runs
+below, and the bench fails if it does not. The coupling is a loss of
++omega C_iq on one node and -omega C_iq on the other, so it turns Q by
+about -C_iq / C. The common loss drops out of the phase error when the node
+capacitances are equal, and only the difference of the node conductances
+remains.
+
+The benches read I and Q at the buffer outputs. Both buffers take their bias
+from the iref line, so each output also carries a small part of the other
+node (x above, with b each buffer's own gain, both complex). The reported
+phase error and imbalance are those of out_Q against out_I, and the
+imbalance is 100 times the difference of the I and Q amplitudes over their
+mean, as osc_4m prints it.
+
+The phase noise is a white-noise estimate. A charge q injected on a node
+turns the phase by q / (C V) times the sine or cosine of the phase, with V
+the node's amplitude, an impulse sensitivity of rms 1/sqrt(2). Each stage's
+Z noise S (A^2/Hz near the tone) therefore gives S / (4 C^2 V^2 domega^2).
+Flicker noise, the other blocks' noise and any correlation through the
+shared bias are left out, so the figure is an estimate and not a bound.
+
+9.2 Parameters
+~~~~~~~~~~~~~~
+
+The bench writes every parameter to parameters.json in its run folder, and
+the model reads that file back, failing on a missing, incomplete or garbled
+file or on a value that is not finite. Every response is taken from 0.5 MHz
+to 6 MHz in 0.5 MHz steps, and the model reads it at its own frequency. The
+parameters come from the following runs.
+
+.. list-table:: Model parameters and the runs that give them
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Parameter
+     - Run (ngspice, extracted core, the bench's corner)
+   * - g, alpha, Rx
+     - Core with the bias and rail cells, 4 MHz range, Y and the loop's Z
+       outputs at 0.6 V, the spare Z outputs on the rail, both stages from
+       one operating point (model/decks/core.sp). At 1 kHz, Rx is Y less
+       the rail over the bank current, less the drawn string of the port
+       bench, the rail's share is the rail's own movement over the bank
+       current, and alpha is the Z current over the bank current. g is one
+       over the sum of the three resistances.
+   * - Excess phase and m
+     - The same run, Z current over Y from Z+ of stage 1 and Z- of stage 2.
+       The follower's lag is the phase of X against Y. The mirror's lag
+       comes from a second run that injects a current at X with Y held, so
+       that X barely moves. The lead of the X capacitance is the net less
+       those two.
+   * - Z noise
+     - .noise of each loop output's Z current, Y held, Sparse solver.
+   * - G and C of each node
+     - Core wired as in the oscillator with the bias and rail cells, both
+       loss cells, both offset servos and both buffers with their loads,
+       the loss cells' ctrl held at the transistor run's settled level,
+       each node held at 0.6 V by a source and driven in turn
+       (model/decks/nodes.sp).
+   * - b and x
+     - The same run, each output over the driven node.
+   * - C_iq
+     - Sum of the extracted Cw lines between node_i and node_q.
+   * - Node amplitude
+     - The transistor run's output amplitudes over the buffer gains.
+
+The amplitude loop, not the model, sets ctrl and the amplitude, so both are
+taken from the transistor run. The amplitude enters only the phase-noise
+estimate. ctrl sets the part of G that is equal on both nodes and, through
+the loss pairs' gates, a small part of C.
+
+9.3 Model against the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/melquad.toml model --corner NAME --out
+build/signoff/model_NAME`` was run at tt, slow_cold and fast_hot on
+2026-12-25 at the design revision that carries this section. The model
+column is the model fed by that run's block simulations, and the extracted
+column is osc_4m's deck in the same run, both on the extracted core.
+
+.. list-table:: Model against the extracted transistors, 4 MHz range
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Frequency, model and extracted
+     - 3.985 MHz, 4.011 MHz
+     - 3.243 MHz, 3.257 MHz
+     - 5.021 MHz, 5.066 MHz
+   * - freq_error_pct (model_frequency, within 3%)
+     - -0.65%
+     - -0.42%
+     - -0.89%
+   * - Phase error, model and extracted
+     - 0.13 deg, 0.36 deg
+     - -0.04 deg, 0.15 deg
+     - 0.41 deg, 0.53 deg
+   * - Imbalance, model and extracted
+     - 0.03%, 0.19%
+     - 0.34%, 0.48%
+     - -0.31%, -0.25%
+   * - phase_noise_dbc (stretch, -100 dBc/Hz)
+     - -93.7 dBc/Hz
+     - -96.0 dBc/Hz
+     - -91.4 dBc/Hz
+
+The terms of the model's phase error and imbalance are listed below from the
+same runs. The node phase error is the sum of the first three rows, and the
+output phase error adds the fourth.
+
+.. list-table:: Terms of the model at the three corners
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Term
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Stages, (phi1 - phi2) / 2
+     - 0.20 deg
+     - 0.18 deg
+     - 0.25 deg
+   * - Node conductances
+     - -0.12 deg
+     - -0.16 deg
+     - -0.05 deg
+   * - Coupling, 33.9 fF
+     - -0.47 deg
+     - -0.42 deg
+     - -0.52 deg
+   * - Buffer crosstalk
+     - 0.52 deg
+     - 0.37 deg
+     - 0.73 deg
+   * - Node imbalance
+     - -0.61%
+     - -0.32%
+     - -0.85%
+   * - Excess phase of stage 1 (follower lag, mirror lag, less the X lead)
+     - 0.68 deg (3.92, 1.64, -4.88)
+     - 0.38 deg (3.78, 1.33, -4.74)
+     - 1.06 deg (3.90, 2.18, -5.01)
+   * - Excess phase of stage 2
+     - 0.27 deg (3.84, 1.21, -4.78)
+     - 0.02 deg (3.72, 0.95, -4.65)
+     - 0.57 deg (3.81, 1.65, -4.89)
+   * - Z gain, stage 1 and stage 2
+     - 1.0023, 1.0074
+     - 1.0009, 1.0040
+     - 1.0012, 1.0091
+   * - Rx, stage 1 and stage 2
+     - 72.1 Ohm, 72.2 Ohm
+     - 87.6 Ohm, 87.7 Ohm
+     - 65.8 Ohm, 66.3 Ohm
+   * - Rail's share, stage 2 (stage 1 under 0.01 Ohm)
+     - 0.17 Ohm
+     - 0.12 Ohm
+     - 0.44 Ohm
+   * - Node capacitance, I and Q
+     - 4143 fF, 4102 fF
+     - 4591 fF, 4565 fF
+     - 3726 fF, 3676 fF
+
+The frequency is met at every corner with at least 2.1% of margin, and the
+model reads 0.4% to 0.9% low.
+
+9.4 Where the model misses
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model's phase error is 0.12 deg (fast_hot) to 0.22 deg (tt) below the
+transistors', and its imbalance 0.06% (fast_hot) to 0.16% (tt) below them.
+Three checks were run outside the bench with the tt run's node deck.
+
+First, both node currents were recorded for each driven node, and the
+resulting two-port was solved for the loop without the stage parameters. It
+gives -0.38 deg and -0.62% at the nodes, the same as the model's -0.39 deg
+and -0.61%, so the model composes its parameters correctly. It gives
+4.004 MHz against the model's 3.985 MHz, because each stage's gain reads
+0.46% higher in the whole node circuit than in the core run. With the
+buffers left out of the node circuit, stage 1 agrees within 0.03% and stage 2
+reads 0.42% low, so the buffers' swing reaches both stages through the iref
+line, and a further cross term, not isolated, lowers stage 2. The model
+leaves both out, and they account for about three quarters of its frequency
+error at tt.
+
+Second, the node deck was run as a transient with both nodes driven in
+quadrature at 172 mV and 4.011 MHz, and its source currents were solved for
+the loop by one Newton step on the small-signal two-port. The node phase
+error moves from -0.38 deg to -0.08 deg and the buffers read 0.48 deg, so
+the output phase error comes to 0.40 deg against the transistors' 0.36 deg.
+The phase error miss therefore comes from the 172 mV swing, which the
+small-signal model does not see. The same run moves the node imbalance from
+-0.62% to -0.23% and reads the buffers at +1.07% against the small-signal
++0.64%, so it overshoots the transistors' imbalance (0.85% against 0.19%),
+and the imbalance miss is not explained. It is small against the imbalance
+spread under mismatch, 1.03% sigma at tt (section 6).
+
+Third, the node capacitances differ by 41 fF at tt (1.0%), which puts
+-0.50% into the node imbalance. The bank nodes alone, the Y inputs alone and
+the Z outputs alone read equal on both stages (within 1 fF). The difference
+appears only when the core is wired as in the oscillator, with one stage's
+Y input, the other stage's Z output and the bank node on each node, and its
+path is the conveyors' shared bias lines. A stage driven at Y moves pb and
+nb, and the other stage's Z output, which sits on the same node, copies that
+at opposite signs on Z+ and Z-. In a core-only run with an ideal rail, the
+difference falls from 52 fF to 5.5 fF and the conductance difference from
+0.49 uS to under 0.01 uS when pb and nb are held to their rails by 1 uF.
+
+The buffer crosstalk is larger than the 0.2 deg that the phase error budget
+gives the buffers (Melquad architecture, section 4). At tt each output
+carries 0.58% of the other node through the shared iref line. The coupling
+of 33.9 fF takes -0.47 deg and the buffers give back 0.52 deg, so the
+extracted phase error is low partly by that cancellation.
+
+9.5 Phase noise
+~~~~~~~~~~~~~~~
+
+The white-noise estimate is -91.4 dBc/Hz (fast_hot) to -96.0 dBc/Hz
+(slow_cold) at 100 kHz from the tone, short of the stretch row's
+-100 dBc/Hz by 4 dB to 9 dB. Stage 2's Z- output is the noisier,
+15.6 pA/rtHz against 9.5 pA/rtHz for Z+ at tt, because of its extra mirror,
+and it gives about 70% of the total. The same estimate from the whole noise
+current into each node (every block on the node) reads within 0.7 dB
+(phase_noise_nodes_dbc). Meeting the row needs up to 2.8 times the product
+of capacitance and amplitude, or quieter mirrors.
+
+9.6 Sensitivities
+~~~~~~~~~~~~~~~~~
+
+``make sensitivities`` sweeps the parameters of the tt run above through the
+model in steps of -2 to +2 (percent or degrees): Rx of stage 1 alone, the
+mismatch of alpha1 against alpha2, and the mismatch of the two stages'
+excess phase. Its slopes are listed below.
+
+.. list-table:: Sensitivities at tt, from the model
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Swept parameter
+     - Phase error
+     - Imbalance
+   * - Rx of stage 1
+     - 0.000 deg/%
+     - -0.004 %/%
+   * - Z gain mismatch
+     - 0.000 deg/%
+     - 0.500 %/%
+   * - Excess phase mismatch
+     - 0.500 deg/deg
+     - 0.000 %/deg
+
+Rx is 0.7% of the stage's resistance, so a change of Rx alone moves the
+imbalance little, and it moves the phase error only through the lead of
+the X capacitance, which the model takes from its run rather than from Rx.
+The mismatch of the Z gains and of the excess phase each reach the outputs
+at half their value, as the loop's equations say.
+
 10 Second harmonic under mismatch
 ---------------------------------
 
