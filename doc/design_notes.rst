@@ -991,3 +991,27 @@ range with settling of 12.4 us and 13.8 us at the extremes (``signoff sim``
 of osc_1m, osc_4m and range_switch at the three corners, extracted core).
 The project rows mismatch_thd_i_1m and mismatch_thd_q_1m hold every
 sample of the 1 MHz range at 1%.
+
+11 Buffer crosstalk
+-------------------
+
+With the node coupling removed (section 8), the 4 MHz phase error at tt rose
+from 0.36 deg to 0.72 deg (``signoff sim`` of osc_4m at tt, extracted). The
+model's terms (section 9.3) put 0.52 deg of it on the buffers, each of whose
+outputs carried 0.58% of the other node. Both buffers took the gate of
+their 200 uA source from the shared iref line, and the source's drain swings
+with the output, so its gate-drain capacitance put each output's swing on
+the line and into the other buffer's current. Each buffer now filters its
+own gate line, 400 kOhm and 4 pF to vdd (a 100 kHz pole), with a switch
+across the resistor while the core is held, as the offset servos do. The
+model's buffer term falls to 0.0004 deg, and osc_4m at tt reads a phase
+error of -0.04 deg and an imbalance of -0.56% (model bench at tt, extracted,
+``signoff sim signoff/melquad.toml model --corner tt``). The 20 samples of
+``signoff sim signoff/melquad.toml osc_4m --corner tt --samples 20`` read
+-0.37 deg and -3.17% at mean and 3 sigma (mismatch_phase_4m,
+mismatch_imbalance_4m, met).
+
+The node imbalance of about -0.9% at tt that the model finds (section 9.4,
+through the conveyors' shared pb and nb lines) is no longer offset by the
+buffers and now shows at the outputs. It is inside the imbalance row, but
+it uses a quarter of its margin, and it stays open in signoff/pending.
