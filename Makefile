@@ -11,7 +11,7 @@ BENCH    ?= osc_4m
 CORNER   ?= tt
 PYTHON   ?= python3
 JOBS     ?= $(shell nproc)
-CROSSING := ff_lowsupply,ss_cold_low_rc,ff_high_rc,ss_hot
+CROSSING := ff_lowsupply,ss_cold_low_rc,ff_high_rc,ss_hot,fs_hot_low_rc,sf_cold_high_rc
 BENCHES  := osc_1m osc_4m range_switch ccii_port ccii_ring ccii_loop cm_rail_loop bias_start zservo_port
 
 .PHONY: all schematics netlists layout picture bench tests signoff signoff-core check ci crossings mismatch200 schematic clean

@@ -50,6 +50,10 @@ Vzn2    zn2      0         dc 0.6 ac 0
 Rnode_i node_i   vcm_src   1meg
 Rnode_q node_q   vcm_src   1meg
 
+* current into X with Y held, for the mirror's own phase
+Iinj1   0        x1        dc 0 ac 0
+Iinj2   0        x2        dc 0 ac 0
+
 * -----------------------------------------------------------------------------
 * Drawn resistors alone, same geometry as the banks
 * -----------------------------------------------------------------------------
@@ -89,6 +93,20 @@ let izp_dc_ua    = 0
 let izn_dc_ua    = 0
 let tail_vsd_v   = 1e9
 let supply_ua    = 0
+let s1_follower_deg  = 1e9
+let s1_lead_deg      = 1e9
+let s1_mirror_zp_deg = 1e9
+let s1_net_zp_deg    = 1e9
+let s1_lead_cx_ff    = 1e9
+let s2_follower_deg  = 1e9
+let s2_lead_deg      = 1e9
+let s2_mirror_zn_deg = 1e9
+let s2_net_zn_deg    = 1e9
+let s2_lead_cx_ff    = 1e9
+let net_zp           = 0
+let net_zn           = 0
+let follower         = 0
+let r_total          = 0
 
 * -----------------------------------------------------------------------------
 * Sweep range, Y and Z, then each stage. Both stages sit at the same bias, so
@@ -96,6 +114,13 @@ let supply_ua    = 0
 * 4 MHz; ngspice gives a single point for lin 2) gives the Rx, the Z gains and
 * the excess phase. The drawn resistors are a circuit of their own, driven
 * by Vdraw in every AC run, so their current is read from the same run.
+*
+* In the 4 MHz range each Z path's excess phase at 4 MHz is split into three
+* parts, all in degrees with a lead positive: the follower (X against Y), the
+* mirror (Z against a current forced into X with Y held, a second AC run) and
+* the lead of the capacitance at X, which is the net (Z against Y) less the
+* other two. The lead is also printed as the capacitance at X that would give
+* it across the stage's R + Rx (s1_lead_cx_ff, s2_lead_cx_ff).
 * -----------------------------------------------------------------------------
 
 foreach range 1 0
@@ -184,12 +209,18 @@ foreach range 1 0
           let gzn = real(-vzn1#branch[0] / ix)
           let hzp = vzp1#branch[2] / y1[2]
           let hzn = -vzn1#branch[2] / y1[2]
+          let hzp0 = vzp1#branch[0] / y1[0]
+          let hzn0 = -vzn1#branch[0] / y1[0]
+          let hx = x1[2] / y1[2]
         else
           let vin = y2[0]
           let gzp = real(vzp2#branch[0] / ix)
           let gzn = real(-vzn2#branch[0] / ix)
           let hzp = vzp2#branch[2] / y2[2]
           let hzn = -vzn2#branch[2] / y2[2]
+          let hzp0 = vzp2#branch[0] / y2[0]
+          let hzn0 = -vzn2#branch[0] / y2[0]
+          let hx = x2[2] / y2[2]
         end
         let rx = real((vin - vcm[0]) / ix) - const.r_drawn
         echo "range $range stage $stage y $vy z $vz rx" $&rx "gzp" $&gzp "gzn" $&gzn
@@ -210,21 +241,66 @@ foreach range 1 0
         end
 
         if $range = 1
+          let hzp = hzp / real(hzp0)
+          let hzn = hzn / real(hzn0)
           let lag_zp = -cph(hzp)
           let lag_zn = -cph(hzn)
           let fp_zp = 4 / tan(abs(lag_zp) + 1e-9)
           let fp_zn = 4 / tan(abs(lag_zn) + 1e-9)
-          let lag_zp_deg = 180 / pi * lag_zp
-          let lag_zn_deg = 180 / pi * lag_zn
-          echo "range $range stage $stage y $vy z $vz lag_zp" $&lag_zp_deg "lag_zn" $&lag_zn_deg
           if fp_zp < const.pole_zp_mhz
             let const.pole_zp_mhz = fp_zp
           end
           if fp_zn < const.pole_zn_mhz
             let const.pole_zn_mhz = fp_zn
           end
+          let const.net_zp   = 180 / pi * cph(hzp)
+          let const.net_zn   = 180 / pi * cph(hzn)
+          let const.follower = 180 / pi * cph(hx)
+          let const.r_total  = real((vin - vcm[0]) / ix)
         end
         alter @vy{$stage}[acmag] = 0
+
+        * Current into X, Y held. X barely moves, so neither the bank nor the
+        * capacitance at X takes any of it, and Z against it is the mirror
+        * alone.
+        if $range = 1
+          alter @iinj{$stage}[acmag] = 1
+          ac lin 3 1k 4meg
+          if $stage = 1
+            let mzp = vzp1#branch
+            let mzn = -vzn1#branch
+          else
+            let mzp = vzp2#branch
+            let mzn = -vzn2#branch
+          end
+          alter @iinj{$stage}[acmag] = 0
+          let mirror_zp = 180 / pi * cph(mzp[2] / real(mzp[0]))
+          let mirror_zn = 180 / pi * cph(mzn[2] / real(mzn[0]))
+          let lead_zp = net_zp - follower - mirror_zp
+          let lead_zn = net_zn - follower - mirror_zn
+          echo "parts stage $stage y $vy z $vz zp follower" $&follower "lead" $&lead_zp "mirror" $&mirror_zp "net" $&net_zp
+          echo "parts stage $stage y $vy z $vz zn follower" $&follower "lead" $&lead_zn "mirror" $&mirror_zn "net" $&net_zn
+          if $vy = 0.6
+            if $vz = 0.6
+              if $stage = 1
+                let cx_ff = 1e15 * tan(pi / 180 * lead_zp) / (2 * pi * 4e6 * r_total)
+                let const.s1_follower_deg  = follower
+                let const.s1_lead_deg      = lead_zp
+                let const.s1_mirror_zp_deg = mirror_zp
+                let const.s1_net_zp_deg    = net_zp
+                let const.s1_lead_cx_ff    = cx_ff
+              else
+                let cx_ff = 1e15 * tan(pi / 180 * lead_zn) / (2 * pi * 4e6 * r_total)
+                let const.s2_follower_deg  = follower
+                let const.s2_lead_deg      = lead_zn
+                let const.s2_mirror_zn_deg = mirror_zn
+                let const.s2_net_zn_deg    = net_zn
+                let const.s2_lead_cx_ff    = cx_ff
+              end
+            end
+          end
+        end
+
 
         * Z stimulus, output resistance
         alter @vzp{$stage}[acmag] = 1
@@ -266,12 +342,19 @@ if zout_zn_mohm < zout_mohm
   let zout_mohm = zout_zn_mohm
 end
 
+if s1_net_zp_deg > 1e8 | s2_net_zn_deg > 1e8
+  echo "error: no phase parts at Y = Z = 0.6 V"
+  let failed = 1
+end
+
 if failed = 0
   print rx_1m_ohm rx_4m_ohm
   print pole_mhz pole_zp_mhz pole_zn_mhz
   print gain_zp gain_zn izp_dc_ua izn_dc_ua
   print zout_mohm zout_zp_mohm zout_zn_mohm
   print tail_vsd_v supply_ua
+  print s1_follower_deg s1_lead_deg s1_mirror_zp_deg s1_net_zp_deg s1_lead_cx_ff
+  print s2_follower_deg s2_lead_deg s2_mirror_zn_deg s2_net_zn_deg s2_lead_cx_ff
 end
 .endc
 
