@@ -1,6 +1,6 @@
 Melquad conveyor step response, Y = Z = 0.4 V to 0.8 V
 * =============================================================================
-* ccii_ring        Conveyor ringing after a step on Y
+* ccii_ring        Conveyor damping and ringing after a step on Y
 * =============================================================================
 
 * -----------------------------------------------------------------------------
@@ -62,15 +62,19 @@ save x1 x2 vdd
 op
 let supply_now = v(vdd)
 setplot const
-let failed  = 0
-let supply  = op1.supply_now
-let ring_mv = 0
+let failed        = 0
+let supply        = op1.supply_now
+let ring_mv       = 0
+let overshoot_pct = 0
+let peak_ratio_pct = 0
 
 * -----------------------------------------------------------------------------
-* Ringing: a 20 mV step on both Y inputs in each range at Y = Z = 0.4 V to
-* 0.8 V. A small-signal break of the follower loop leaves the loops inside the
-* stage closed, so a stage that oscillates is caught here, as the swing of X
-* that is left 0.9 us to 1.4 us after the step.
+* A 20 mV step on both Y inputs at 100 ns, in each range at Y = Z = 0.4 V to
+* 0.8 V. Within 100 ns of the step each X gives its overshoot and the ratio of
+* the first undershoot to it (successive peaks, half a period apart), both
+* against the settled step. A small-signal break of the follower loop leaves
+* the loops inside the stage closed, so a stage that oscillates is also caught
+* as the swing of X that is left 0.9 us to 1.4 us after the step.
 * -----------------------------------------------------------------------------
 
 foreach range 1 0
@@ -87,6 +91,8 @@ foreach range 1 0
     alter vzp2 dc = $vy
     alter vzn2 dc = $vy
     tran 0.2n 1.5u 0 0.2n
+
+    * sustained swing
     meas tran x1_hi max v(x1) from=1u to=1.5u
     meas tran x1_lo min v(x1) from=1u to=1.5u
     meas tran x2_hi max v(x2) from=1u to=1.5u
@@ -94,6 +100,38 @@ foreach range 1 0
     let ring = 500 * max(x1_hi - x1_lo, x2_hi - x2_lo)
     if ring > const.ring_mv
       let const.ring_mv = ring
+    end
+
+    * peaks after the step, each stage
+    foreach stage 1 2
+      meas tran x_base avg v(x{$stage}) from=60n to=99n
+      meas tran x_final avg v(x{$stage}) from=500n to=900n
+      let step = x_final - x_base
+      let dev = (v(x{$stage}) - x_final) / step
+      meas tran peak max dev from=101n to=200n
+      meas tran t_peak max_at dev from=101n to=200n
+      meas tran dip min dev from=$&t_peak to=200n
+      meas tran t_dip min_at dev from=$&t_peak to=200n
+      let overshoot = 100 * peak
+      let ratio = -100 * dip / peak
+      echo "range $range y $vy stage $stage step_mv" $&step "overshoot_pct" $&overshoot "peak_ratio_pct" $&ratio "t_peak" $&t_peak "t_dip" $&t_dip
+
+      * A step that did not reach X, or a peak or dip at the end of the
+      * window, is no measurement.
+      if abs(step - 20m) > 2m
+        echo "error: X stepped by" $&step "range $range y $vy stage $stage"
+        let const.failed = 1
+      end
+      if peak <= 0 | t_peak > 199n | dip >= 0 | t_dip > 199n
+        echo "error: no overshoot and dip after the step, range $range y $vy stage $stage"
+        let const.failed = 1
+      end
+      if overshoot > const.overshoot_pct
+        let const.overshoot_pct = overshoot
+      end
+      if ratio > const.peak_ratio_pct
+        let const.peak_ratio_pct = ratio
+      end
     end
   end
 end
@@ -104,7 +142,7 @@ end
 
 setplot const
 if failed = 0
-  print ring_mv
+  print ring_mv overshoot_pct peak_ratio_pct
 end
 .endc
 
