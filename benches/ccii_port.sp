@@ -301,7 +301,6 @@ foreach range 1 0
           end
         end
 
-
         * Z stimulus, output resistance
         alter @vzp{$stage}[acmag] = 1
         alter @vzn{$stage}[acmag] = 1

@@ -60,7 +60,7 @@ set conveyor_a {
     {MN2b  nfet_01v8_lvt 10   1   6  dn    VSS   gn    VSS}
     {MN1b  nfet_01v8_lvt 10   1   6  dn    VSS   dn    VSS}
     {MNG   nfet_01v8_lvt 10   0.5 6  gn    VSS   h     VSS}
-    {XRC   res_high_po_0p35 0.35 4 1 h     hc    -     -}
+    {XRC   res_high_po_0p35 0.35 4.5 1 h     hc    -     -}
     {MNF   nfet_01v8_lvt 5    0.5 8  h     X     pd    VSS}
     {MNZPa nfet_01v8     8    1   2  s     VSS   zpn   VSS}
     {MNDa  nfet_01v8     8    1   2  s     VSS   sdn   VSS}

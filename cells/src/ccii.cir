@@ -8,7 +8,7 @@ XMN2 gn dn vss vss nfet_01v8_lvt W=120 L=1 nf=12 ; mirror load, same density as 
 XMNG h gn vss vss nfet_01v8_lvt W=60 L=0.5 nf=6 ; second gain stage, 20 uA, so Rx stays low against 39.8 kOhm
 XMPG h pb vdd vdd pfet_01v8 W=40 L=1 nf=4 ; 20 uA load
 XCC hc gn cap_mim_m3_1 W=13 L=13 ; Miller capacitor on internal nodes, so Z copies no compensation current
-XRC h hc vss res_high_po_0p35 L=4 ; nulling resistor near 1/gm of MNG; at L = 5 the extracted stage rang near 130 MHz after a step (27% from peak to dip at fast_hot)
+XRC h hc vss res_high_po_0p35 L=4.5 ; nulling resistor near 1/gm of MNG; at L = 5 the extracted stage rang near 130 MHz after a step, at L = 4 the margin at ss and -40 C fell under 45 deg
 XMNF pd h x vss nfet_01v8_lvt W=40 L=0.5 nf=8 ; X follower, low output resistance whatever the bank
 XMPDC pd pcas pds vdd pfet_01v8 W=60 L=1 nf=8 ; wide-swing cascode; wider ones (W = 200) load pds so that the cascoded diode peaks and the stage rings at Y = 0.4 V
 XMPD pds pd vdd vdd pfet_01v8_lvt W=45 L=0.5 nf=6 ; senses the follower current; lvt and 45 um wide for a low Vsg, so the follower keeps its Vds at Y = 0.8 V when slow and cold
