@@ -480,3 +480,451 @@ read a THD of I or Q over 1% (1.53% at most), though every corner reads
 them. Their node offsets are small, so the cause is not the offset; it is
 not isolated, and the case stays open in signoff/pending
 (thd_1m_under_mismatch).
+
+7 Conveyor phase parts, headroom and damping
+--------------------------------------------
+
+Each stage's excess phase at 4 MHz has three parts, which ccii_port prints
+for every stage, Z path and level of Y and Z in the 4 MHz range (lines
+``parts``), with a lead counted positive:
+
+- the follower, X against Y;
+- the mirror, Z against a current forced into X while Y is held, where X
+  barely moves, so that neither the bank nor the capacitance at X takes any
+  of it;
+- the lead of the capacitance at X, which is the net (Z against Y) less the
+  other two.
+
+The capacitance at X is the wiring on X, the unselected bank string, which
+hangs on X because its switch sits at the rail end, a third of the selected
+string's own capacitance, and the junctions of the X devices. The Z mirrors
+copy the current into it together with the bank current, so Z leads the bank
+current by about atan(omega R Cx), with R the selected string plus Rx. The
+deck also prints that lead as the capacitance that would give it
+(``s1_lead_cx_ff``, ``s2_lead_cx_ff``). The row conveyor_pole keeps the net,
+and a net lead counts as a pole of the same phase cost.
+
+7.1 Parts on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The following table gives the parts of the case that sets the pole at each
+corner (the largest net). The runs are ccii_port on the extracted core,
+``signoff sim runs/crossings.toml ccii_port``, before the nulling resistor
+change of section 7.5. That change moves each part by under 0.01 deg at
+tt, slow_cold and fast_hot, where ``signoff run signoff/melquad_core.toml``
+after it reads the pole at 259.8 MHz, 215.3 MHz and 240.5 MHz.
+
+.. list-table:: Excess phase parts at 4 MHz, worst case of each corner, extracted core
+   :header-rows: 1
+   :widths: 20 16 12 12 12 12 16
+
+   * - Corner
+     - Case
+     - Follower
+     - Lead
+     - Mirror
+     - Net
+     - Pole
+   * - tt
+     - stage 2, Z+, Y 0.4 V
+     - -4.00 deg
+     - +5.02 deg
+     - -1.89 deg
+     - -0.88 deg
+     - 260.1 MHz
+   * - slow_cold
+     - stage 2, Z+, Y 0.8 V
+     - -4.59 deg
+     - +5.29 deg
+     - -1.76 deg
+     - -1.06 deg
+     - 215.6 MHz
+   * - fast_hot
+     - stage 2, Z+, Y 0.8 V
+     - -2.98 deg
+     - +3.77 deg
+     - -1.74 deg
+     - -0.95 deg
+     - 240.6 MHz
+   * - ss_cold_low_rc
+     - stage 2, Z+, Y 0.8 V
+     - -2.58 deg
+     - +3.34 deg
+     - -1.33 deg
+     - -0.57 deg
+     - 401.9 MHz
+   * - ff_high_rc
+     - stage 2, Z+, Y 0.4 V
+     - -5.78 deg
+     - +6.33 deg
+     - -3.04 deg
+     - -2.49 deg
+     - 92.1 MHz
+   * - fs_hot_low_rc
+     - stage 2, Z+, Y 0.4 V
+     - -3.20 deg
+     - +4.63 deg
+     - -2.39 deg
+     - -0.96 deg
+     - 238.3 MHz
+   * - sf_cold_high_rc
+     - stage 2, Z+, Y 0.8 V
+     - -5.14 deg
+     - +4.77 deg
+     - -2.10 deg
+     - -2.46 deg
+     - 93.1 MHz
+
+The lead is large, 3.3 deg to 6.6 deg, and it is what meets conveyor_pole
+at the three sign-off corners. It follows R times C, and the follower's lag
+follows R too, because the beta-multiplier bias sets the conveyor currents
+from a res_high_po resistor. The net over the seven corners lies between
+-2.49 deg and +0.47 deg (ss_cold_low_rc, stage 1, Z-, Y 0.6 V). The two
+crossings with high R and C at the other extreme of the transistors read a
+net lag, not a lead: the 92.1 MHz at ff_high_rc (section 5) and the
+93.1 MHz at sf_cold_high_rc come from the slowest follower and mirror of
+all the corners, with the bias current low and the lead not large enough
+to cover them.
+
+The lead is the same on both stages to within 0.1 deg: at Y = Z = 0.6 V the
+extracted core reads 4.91 deg and 4.81 deg at tt and 5.81 deg and 5.71 deg at
+slow_cold, or 373 fF and 367 fF of equivalent capacitance at slow_cold.
+Read from the extracted netlist, stage 1 carries 59.6 fF of wiring on x1
+and 138.2 fF on its unselected 1 MHz string (93.7 fF between its segments
+and 44.5 fF at its switch), and stage 2 carries 70.6 fF on x2 and 113.1 fF
+on its string. With the kit's body capacitance of the sixteen unselected
+segments (about 175 fF), a third of the selected string's (about 28 fF with
+its wiring) and the X devices, atan(omega R Cx) gives about 6.5 deg at
+slow_cold against the 5.8 deg read, since the far segments of the
+unselected string sit behind up to 40 kOhm and follow X less than fully.
+
+7.2 Schematic against extracted pole
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The schematic core reads a lower conveyor pole than the extracted one
+(81.7 MHz against 215.6 MHz at slow_cold in section 3 of the README). The
+parts show why. ``signoff sim signoff/melquad.toml ccii_port --corner
+slow_cold --schematic`` and the same run on the extracted core give the
+following at Y = Z = 0.6 V, stage 1, Z+ path.
+
+.. list-table:: Parts at slow_cold, stage 1, Z+, Y = Z = 0.6 V
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Core
+     - Follower
+     - Lead (equivalent Cx)
+     - Mirror
+     - Net
+   * - Schematic
+     - -4.36 deg
+     - +3.27 deg (209 fF)
+     - -1.34 deg
+     - -2.44 deg
+   * - Extracted
+     - -4.67 deg
+     - +5.81 deg (373 fF)
+     - -1.65 deg
+     - -0.51 deg
+
+The follower and the mirror lag by about the same on both cores, a little
+more when extracted. The lead grows by 2.5 deg, which is the 164 fF of
+equivalent capacitance that the drawn wiring adds at X and on the
+unselected string. In the same runs the schematic's worst case (Y = 0.8 V,
+Z+, net -2.92 deg) reads 78.4 MHz and the extracted core's reads
+215.6 MHz. The 81.7 MHz of the README was read by runs/schematic_port.sh
+from the configuration that ``make schematic`` writes, not by this run.
+
+7.3 Excess phase budget
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The lead stays, as a capacitance at X made equal on both stages, because the
+quadrature error takes only the difference between the stages. The
+common part moves the loss that the amplitude loop settles at, by about
+omega C tan(phi) per node (1.6 uS per degree in the 4 MHz range). The budget of
+one stage at 4 MHz is the following, from the runs of section 7.1.
+
+.. list-table:: Excess phase of one stage at 4 MHz, 4 MHz range, extracted core
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Part
+     - Common to both stages
+     - Difference between stages
+   * - Follower lag
+     - -2.6 deg to -5.9 deg
+     - 0.1 deg (layout)
+   * - Mirror lag, Z+ and Z- paths
+     - -0.8 deg to -3.0 deg
+     - Z- against Z+ 0.3 deg to 0.6 deg
+   * - Lead of the capacitance at X (wiring, unselected string, devices)
+     - +3.3 deg to +6.6 deg
+     - 0.1 deg (14 fF of wiring)
+   * - Net, held by conveyor_pole at 1.99 deg (115 MHz)
+     - -2.49 deg to +0.47 deg
+     - 
+
+The stage 2 path is Z- and the stage 1 path is Z+, so the Z- against Z+
+difference of the mirror is the one that the architecture budgets at
+0.4 deg. The lead's difference follows the wiring, and the core's routing
+must keep x1 and x2, with their strings, within about 7 fF of each other
+for 0.1 deg.
+
+7.4 Headroom at the skewed corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two crossings join runs/crossings.toml: fs_hot_low_rc (fs, 1.89 V, 85 C,
+low R and C) and sf_cold_high_rc (sf, 1.71 V, -40 C, high R and C). The
+conveyor benches read the following there on the extracted core
+(``signoff sim runs/crossings.toml ccii_port ccii_loop ccii_ring``, after the
+change of section 7.5).
+
+.. list-table:: Conveyor rows at the skewed corners, extracted core
+   :header-rows: 1
+   :widths: 28 18 27 27
+
+   * - Row
+     - Limit
+     - fs_hot_low_rc
+     - sf_cold_high_rc
+   * - conveyor_pole
+     - 115 MHz
+     - 238.2 MHz
+     - 93.0 MHz, missed
+   * - conveyor_zout
+     - 5 MOhm
+     - 6.57 MOhm
+     - 23.5 MOhm
+   * - rx_switch_1m
+     - 300 Ohm
+     - 905 Ohm, missed
+     - 118 Ohm
+   * - rx_switch_4m
+     - 300 Ohm
+     - 280 Ohm
+     - 71 Ohm
+   * - conveyor_phase_margin
+     - 45 deg
+     - 54.6 deg
+     - 53.7 deg
+   * - conveyor_ring
+     - 1 mV
+     - 0 mV
+     - 5e-05 mV
+   * - conveyor_damping
+     - 23%
+     - 17.4%
+     - 10.4%
+
+Both misses are at Y = 0.4 V or 0.8 V and not at 0.6 V. Vds less Vdsat of
+every conveyor device at Y = 0.4 V and 0.8 V, read on the schematic core by
+a diagnostic deck run with ``--schematic`` (not kept), shows which devices
+leave saturation. The conveyor currents follow the bias, which runs near
+1.6 times its typical current at fs_hot_low_rc and near 0.65 times at
+sf_cold_high_rc.
+
+.. list-table:: Devices out of saturation at the skewed corners, schematic core, 4 MHz range
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Device
+     - fs_hot_low_rc
+     - sf_cold_high_rc
+   * - MPD, sense diode, and its Z copies MPZP and MPZI
+     - -108 mV at Y = 0.8 V (80 uA), -12 mV at Y = 0.4 V
+     - -47 mV at Y = 0.8 V (38 uA)
+   * - MPDC, sense cascode
+     - -54 mV at Y = 0.4 V (49 uA)
+     - +538 mV or more
+   * - MNPB2, second pfet cascode bias
+     - +539 mV
+     - -80 mV at every level (0.7 uA)
+   * - MP1 and MP2, input pair
+     - +89 mV at Y = 0.4 V, with gm/gds of 13 against 42 at Y = 0.6 V
+     - +630 mV or more
+
+The sense diode's Vds is the difference of two pfet Vsg (the cascode bias
+diode MPPB against the cascode MPDC), and the whole of its Vsg must hold
+both its own and the cascode's saturation voltage. At fs_hot_low_rc the hot
+lvt diode's Vsg (0.32 V at Y = 0.4 V) is less than the two together, so one
+of the pair is always in triode, and the Z copies follow it, which gives the
+Z gains of 1.017 and 1.024 there. At sf_cold_high_rc the cold diode has room
+but the split gives it too little, which slows the mirror and the follower
+at Y = 0.8 V (mirror -2.10 deg against -1.77 deg at 0.6 V) and sets the
+93.0 MHz pole. The Rx of 905 Ohm at fs_hot_low_rc is a follower gain error
+of 2.3% at Y = 0.4 V, where the input pair's Vsd (Y plus its Vsg less the
+nfet load's Vgs) leaves it with a third of its output resistance. MNPB2 sets
+the second cascodes' gate, which sits 76 mV above ground at sf_cold_high_rc,
+without a figure of its own moving. Four resizes were tried on the schematic
+core (``signoff sim runs/crossings.toml ccii_port --schematic``, section 7.6);
+none holds both skewed corners without losing a sign-off row, so both misses
+are left open with their figures.
+
+7.5 Damping of the conveyor's loops
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ccii_loop breaks the follower loop alone, and ccii_ring's swing 0.9 us to
+1.4 us after its step is left only by a sustained oscillation. ccii_ring now
+also reads each X within 100 ns of the 20 mV step on Y, at Y = 0.4 V, 0.6 V
+and 0.8 V in both ranges. It prints the overshoot and the ratio of the first
+dip to it (successive peaks half a period apart, both against the settled
+step), and prints no figure when the step does not reach X within 10% or
+when the peak or the dip falls at the end of the window. The project row
+conveyor_damping holds that ratio to 23%, which is what a second-order loop
+with 45 deg of margin (damping ratio 0.42) keeps from one half period to the
+next.
+
+On the drawn core with the nulling resistor at L = 5 um the ratio read
+26.9% at fast_hot, 17.7% at tt and 9.6% at slow_cold, all in the 1 MHz range
+at Y = 0.4 V, while the schematic core read 4.9% at fast_hot. The half period
+was 3.6 ns to 4 ns, a mode near 130 MHz, beyond the loop's crossover of
+64 MHz to 70 MHz. The loop gain on the extracted core still reads 0.53 at
+132 MHz with -157 deg of phase (fast_hot, 1 MHz range, Y = 0.4 V), so the
+mode is the follower loop's own, left poorly damped by a slow roll-off past
+crossover that a margin read at crossover (56 deg) does not show. The
+nulling resistor moves that mode strongly, and L = 4.5 um was taken
+(section 7.6). The following table gives the figures
+with each resistor on the extracted core (ccii_ring and ccii_loop).
+
+.. list-table:: Step damping and follower margin, extracted core
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Corner
+     - Peak ratio, L = 5 um
+     - Peak ratio, L = 4.5 um
+     - Overshoot, L = 4.5 um
+     - Margin, L = 4.5 um
+   * - tt
+     - 17.7%
+     - 7.0%
+     - 11.1%
+     - 57.2 deg
+   * - slow_cold
+     - 9.6%
+     - 6.6%
+     - 9.0%
+     - 57.1 deg
+   * - fast_hot
+     - 26.9%
+     - 16.3%
+     - 14.9%
+     - 54.2 deg
+   * - ss_cold_low_rc
+     - 25.1%
+     - 22.0%
+     - 24.8%
+     - 45.1 deg
+   * - ff_high_rc
+     - 4.7%
+     - 3.8%
+     - 6.8%
+     - 60.3 deg
+   * - ff_lowsupply
+     - 24.1%
+     - 15.1%
+     - 15.5%
+     - 53.2 deg
+   * - ss_hot
+     - 29.3%
+     - 7.1%
+     - 9.2%
+     - 58.5 deg
+   * - fs_hot_low_rc
+     - 28.3%
+     - 17.4%
+     - 13.2%
+     - 54.6 deg
+   * - sf_cold_high_rc
+     - 8.5%
+     - 10.4%
+     - 12.1%
+     - 53.7 deg
+
+Every case holds 23% and 45 deg with L = 4.5 um. The closest is
+ss_cold_low_rc at Y = 0.8 V in the 1 MHz range (22.0% and 45.1 deg), where
+the follower's Vds is smallest. ring_mv reads 5e-05 mV or less everywhere.
+
+7.6 Failures and attempts
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each failure met in this work is kept below with its cause and its fix, or
+with the attempts where it is not fixed. "Extracted" is ``signoff sim`` on
+the extracted core and "schematic" the same run with ``--schematic``.
+
+.. list-table:: Failures met on the conveyor's phase parts, headroom and damping
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Failure
+     - Cause
+     - Fix or attempts
+   * - conveyor_pole was met by a cancellation whose parts were not
+       printed, and the schematic read 78.4 MHz against 215.6 MHz
+       extracted at slow_cold.
+     - The capacitance at X (wiring, the unselected string and its
+       wiring) leads by 3.3 deg to 6.6 deg and cancels most of the
+       follower's and the mirror's lag. The drawn wiring adds about
+       164 fF of it, which is the whole difference between the two cores.
+     - ccii_port prints the three signed parts of every case and the
+       figures s1_* and s2_* at Y = Z = 0.6 V (sections 7.1 to 7.3). The
+       lead stays, equal on both stages to within 0.1 deg.
+   * - The ratio of successive peaks of X after a step read 26.9% at
+       fast_hot in the 1 MHz range (extracted), and 25.1% to 29.3% at four
+       crossings, against the 23% of a 45 deg loop. The schematic read
+       4.9% at fast_hot, and ccii_loop 55.7 deg.
+     - The follower loop's gain falls slowly past its crossover on the
+       extracted core, where the phase reaches -157 deg at 132 MHz with
+       the loop gain still 0.53 (fast_hot, 1 MHz range, Y = 0.4 V), so a
+       pole pair near 130 MHz is poorly damped although the margin at
+       crossover is 56 deg. The pole of the nulling resistor with the
+       capacitance at h sits in that range.
+     - Nulling resistor from L = 5 um to 4.5 um (res_high_po_0p35). Tried
+       first on the extracted netlist, fast_hot, 1 MHz range, Y = 0.4 V:
+       L = 7 gave 57.7 deg but a ratio of 86%, L = 3.5 gave 9.9% but
+       50.5 deg, L = 4 gave 10.4% and 52.7 deg. L = 4 was taken first, and
+       then read 43.4 deg and 23.4% at ss_cold_low_rc, Y = 0.8 V (46.5 deg
+       and 25.1% at L = 5). L = 4.5 gave 16.1% at fast_hot and 45.1 deg and
+       21.8% at ss_cold_low_rc on the same netlists, and was taken. The
+       results are in section 7.5. Bypassing the cascode bias lines pcas and
+       pcas2, and removing the extracted coupling of gn to them, changed
+       nothing.
+   * - rx_switch_1m reads 905 Ohm at fs_hot_low_rc, Y = 0.4 V (extracted).
+     - Follower gain error of 2.3% from the input pair near the edge of
+       saturation (section 7.4).
+     - First attempt: input pair L = 1.5 um, W = 45 um. Rx 560 Ohm
+       (schematic, 882 Ohm before), slow_cold pole 88.7 MHz against
+       78.4 MHz (schematic), but the margin fell from 59.6 deg to 49.5 deg
+       at fast_hot (schematic), which would leave the extracted 52.3 deg
+       under 45 deg. Second attempt: L = 2 um, W = 60 um, Rx 494 Ohm
+       (schematic), still over 300 Ohm. Both rejected. Open, listed as a
+       crossing miss.
+   * - conveyor_pole reads 93.0 MHz at sf_cold_high_rc, Y = 0.8 V, Z+
+       (extracted), a net lag of 2.46 deg.
+     - Slowest follower of all corners with the bias current low, and the
+       sense diode MPD in triode at Y = 0.8 V (-47 mV).
+     - First attempt: sense cascodes MPDC, MPZPC and MPZIC from W = 60 um
+       to 120 um. MPD at sf_cold_high_rc -5 mV and the pole 64.7 MHz
+       against 54.9 MHz (schematic), but at fs_hot_low_rc the pole fell
+       from 92.9 MHz to 69.9 MHz and MPDC went to -65 mV (schematic).
+       Second attempt: the same with the cascode bias diode MPPB at
+       W = 2 um, which lowers pcas. sf_cold_high_rc 66.3 MHz, but
+       fs_hot_low_rc 61.7 MHz, a Z+ gain of 0.981 and MPDC -70 mV to
+       -129 mV (schematic). Both rejected. A third, the unselected string
+       taken off X (next row), lowers every pole. Open, listed as a
+       crossing miss.
+   * - conveyor_pole reads 92.1 MHz at ff_high_rc, Y = 0.4 V, Z+
+       (extracted), which section 5 left without a cause.
+     - A net lag of 2.49 deg, not a lead: follower -5.78 deg, mirror
+       -3.04 deg, lead +6.33 deg. High R lowers the bias current, which
+       slows the follower and the mirror more than it raises the lead.
+     - Taking the unselected string off X, with each string's switch at its
+       X end, was tried on the schematic: the lead fell from 3.27 deg to
+       2.17 deg, the pole from 78.4 MHz to 59.8 MHz at slow_cold and to
+       43.3 MHz at ff_high_rc, and rx_switch_4m rose to 505 Ohm at
+       slow_cold, since the switch then swings with X. Rejected. The net
+       spread over the seven corners (2.96 deg) fits the 3.98 deg window of
+       the row only if centred, for example by about 60 fF more at X on
+       both stages (about +1 deg), which would also lower the loss that the
+       4 MHz loop settles at by about 1.6 uS per node. That was not run on
+       the oscillator. Open, as before.
