@@ -580,8 +580,8 @@ at the three sign-off corners. It follows R times C, and the follower's lag
 follows R too, because the beta-multiplier bias sets the conveyor currents
 from a res_high_po resistor. The net over the seven corners lies between
 -2.49 deg and +0.47 deg (ss_cold_low_rc, stage 1, Z-, Y 0.6 V). The two
-crossings with high R and C at the other extreme of the transistors read a
-net lag, not a lead: the 92.1 MHz at ff_high_rc (section 5) and the
+crossings with high R and C and fast or skewed transistors read a net lag,
+not a lead: the 92.1 MHz at ff_high_rc (section 5) and the
 93.1 MHz at sf_cold_high_rc come from the slowest follower and mirror of
 all the corners, with the bias current low and the lead not large enough
 to cover them.
@@ -594,7 +594,8 @@ and 138.2 fF on its unselected 1 MHz string (93.7 fF between its segments
 and 44.5 fF at its switch), and stage 2 carries 70.6 fF on x2 and 113.1 fF
 on its string. With the kit's body capacitance of the sixteen unselected
 segments (about 175 fF), a third of the selected string's (about 28 fF with
-its wiring) and the X devices, atan(omega R Cx) gives about 6.5 deg at
+its wiring) and the X devices, about 420 fF in all, atan(omega R Cx)
+with the 10.85 kOhm of R + Rx that ccii_port reads gives about 6.5 deg at
 slow_cold against the 5.8 deg read, since the far segments of the
 unselected string sit behind up to 40 kOhm and follow X less than fully.
 
@@ -602,8 +603,8 @@ unselected string sit behind up to 40 kOhm and follow X less than fully.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The schematic core reads a lower conveyor pole than the extracted one
-(81.7 MHz against 215.6 MHz at slow_cold in section 3 of the README). The
-parts show why. ``signoff sim signoff/melquad.toml ccii_port --corner
+(81.7 MHz against 215.6 MHz at slow_cold in the results table of the
+Melquad overview, section 3). The parts show why. ``signoff sim signoff/melquad.toml ccii_port --corner
 slow_cold --schematic`` and the same run on the extracted core give the
 following at Y = Z = 0.6 V, stage 1, Z+ path.
 
@@ -632,8 +633,9 @@ more when extracted. The lead grows by 2.5 deg, which is the 164 fF of
 equivalent capacitance that the drawn wiring adds at X and on the
 unselected string. In the same runs the schematic's worst case (Y = 0.8 V,
 Z+, net -2.92 deg) reads 78.4 MHz and the extracted core's reads
-215.6 MHz. The 81.7 MHz of the README was read by runs/schematic_port.sh
-from the configuration that ``make schematic`` writes, not by this run.
+215.6 MHz. The 81.7 MHz of the results table was read by
+runs/schematic_port.sh from the configuration that ``make schematic``
+writes, not by this run.
 
 7.3 Excess phase budget
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -659,16 +661,18 @@ one stage at 4 MHz is the following, from the runs of section 7.1.
      - Z- against Z+ 0.3 deg to 0.6 deg
    * - Lead of the capacitance at X (wiring, unselected string, devices)
      - +3.3 deg to +6.6 deg
-     - 0.1 deg (14 fF of wiring)
+     - 0.1 deg (stage 1 carries 14 fF more wiring)
    * - Net, held by conveyor_pole at 1.99 deg (115 MHz)
      - -2.49 deg to +0.47 deg
-     - 
+     - 0.44 deg at tt, 0.47 deg at slow_cold (stage 1 Z+ against stage 2 Z-)
 
 The stage 2 path is Z- and the stage 1 path is Z+, so the Z- against Z+
-difference of the mirror is the one that the architecture budgets at
-0.4 deg. The lead's difference follows the wiring, and the core's routing
-must keep x1 and x2, with their strings, within about 7 fF of each other
-for 0.1 deg.
+difference of the mirror is the one that the phase-error budget of the
+Melquad architecture (section 4, Budgets) holds at 0.4 deg. The lead's
+difference follows the wiring, so the core's routing must give x1 and x2,
+with their unselected strings, equal wiring. The lead's own line in that
+budget is then its difference between the stages, 0.1 deg, while its
+common part is carried by conveyor_pole through the net.
 
 7.4 Headroom at the skewed corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
