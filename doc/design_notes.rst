@@ -757,12 +757,13 @@ but the split gives it too little, which slows the mirror and the follower
 at Y = 0.8 V (mirror -2.10 deg against -1.77 deg at 0.6 V) and sets the
 93.0 MHz pole. The Rx of 905 Ohm at fs_hot_low_rc is a follower gain error
 of 2.3% at Y = 0.4 V, where the input pair's Vsd (Y plus its Vsg less the
-nfet load's Vgs) leaves it with a third of its output resistance. MNPB2 sets
-the second cascodes' gate, which sits 76 mV above ground at sf_cold_high_rc,
-without a figure of its own moving. Four resizes were tried on the schematic
-core (``signoff sim runs/crossings.toml ccii_port --schematic``, section 7.6);
-none holds both skewed corners without losing a sign-off row, so both misses
-are left open with their figures.
+nfet load's Vgs) leaves it with a third of its output resistance. MNPB2
+feeds the second cascodes' gate, which sits 76 mV above ground at
+sf_cold_high_rc. No figure of ccii_port points at it, so it was left as it
+is. Four resizes were tried on the schematic core (``signoff sim
+runs/crossings.toml ccii_port --schematic``, section 7.6). None holds both
+skewed corners without losing a row elsewhere, so both misses are left open
+with their figures.
 
 7.5 Damping of the conveyor's loops
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
