@@ -851,8 +851,8 @@ ss_cold_low_rc at Y = 0.8 V in the 1 MHz range (22.0% and 45.1 deg), where
 the follower's Vds is smallest. ring_mv reads 5e-05 mV or less everywhere.
 The resistor does not move the oscillator: osc_4m and osc_1m at tt after it
 (extracted) read 4.012 MHz and 0.981 MHz, a phase error of 0.36 deg and
--0.26 deg and THD of I of 0.24% and 0.49%, as in section 3 of the Melquad
-overview.
+-0.26 deg and THD of I of 0.24% and 0.49%, against 4.011 MHz, 0.981 MHz
+and 0.36 deg at tt in the results table of the Melquad overview.
 
 7.6 Failures and attempts
 ~~~~~~~~~~~~~~~~~~~~~~~~~
