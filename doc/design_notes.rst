@@ -937,3 +937,43 @@ the extracted core and "schematic" the same run with ``--schematic``.
        both stages (about +1 deg), which would also lower the loss that the
        4 MHz loop settles at by about 1.6 uS per node. That was not run on
        the oscillator. Open, as before.
+
+7.7 Shares of the amplitude imbalance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The I/Q amplitude ratio goes as the square root of alpha1 g1 C2 / (alpha2
+g2 C1), with alpha1 the Z+ gain of stage 1, alpha2 the Z- gain of stage 2
+and g = 1 / (R + Rx). ccii_port was run on the extracted core at tt with 20
+fixed-seed mismatch samples (``signoff sim`` with ``--samples 20`` through a
+diagnostic row on its Z gain, not kept), and each sample's Z gains and Rx of
+both stages at Y = Z = 0.6 V in the 4 MHz range were read from its log. The
+following table gives each share of the imbalance, which is half the spread
+of the ratio.
+
+.. list-table:: Shares of the 4 MHz imbalance, 20 samples at tt, extracted core
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Block
+     - Sigma of the ratio
+     - Share of the imbalance, 3 sigma
+   * - Z copies, alpha1 against alpha2
+     - 2.03%
+     - 3.04%
+   * - Banks and Rx, g1 against g2
+     - 0.22%
+     - 0.33%
+   * - MIM quarters and buffers (the rest of the 3.21% of mismatch_imbalance_4m)
+     - 
+     - about 1.0%
+
+The Z copies set the imbalance. Between the stages the Z+ gains differ with
+a sigma of 0.72% and the Z- gains with 2.33%, so the Z- path, whose
+inverting nfet mirror (MNZID into MNZN, W = 16 um and 24 um at L = 0.5 um)
+is the smallest mirror of the stage, takes most of it. For 2% at 3 sigma
+the Z copies must come to about 1.7% at 3 sigma, which asks for about four
+times the area in the Z- mirror and its half copy MNSS, at the cost of
+capacitance on bic. The Z- path has room for it (its pole reads 442 MHz
+against 215 MHz for Z+ at slow_cold), but the resize, its layout and its
+mismatch run were not done in this work, so mismatch_imbalance_4m stays at
+3.21% at 3 sigma.
