@@ -964,7 +964,7 @@ of the ratio.
      - 0.22%
      - 0.33%
    * - MIM quarters and buffers (the rest of the 3.21% of mismatch_imbalance_4m)
-     - 
+     - not read
      - about 1.0%
 
 The Z copies set the imbalance. Between the stages the Z+ gains differ with
