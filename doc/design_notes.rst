@@ -1498,17 +1498,25 @@ model's terms (section 9.3) put 0.52 deg of it on the buffers, each of whose
 outputs carried 0.58% of the other node. Both buffers took the gate of
 their 200 uA source from the shared iref line, and the source's drain swings
 with the output, so its gate-drain capacitance put each output's swing on
-the line and into the other buffer's current. Each buffer now filters its
-own gate line, 400 kOhm and 4 pF to vdd (a 100 kHz pole), with a switch
-across the resistor while the core is held, as the offset servos do. The
-model's buffer term falls to 0.0004 deg, and osc_4m at tt reads a phase
-error of -0.04 deg and an imbalance of -0.56% (model bench at tt, extracted,
-``signoff sim signoff/melquad.toml model --corner tt``). The 20 samples of
-``signoff sim signoff/melquad.toml osc_4m --corner tt --samples 20`` read
--0.37 deg and -3.17% at mean and 3 sigma (mismatch_phase_4m,
-mismatch_imbalance_4m, met).
+the line and into the other buffer's current.
+
+The first fix filtered each buffer's gate line (400 kOhm and 4 pF to vdd,
+with a switch across the resistor while held). It removed the crosstalk
+(buffer term 0.0004 deg, osc_4m at tt -0.04 deg), but the source's own swing
+then stayed on its high-impedance gate, and the start-up of the 4 MHz range
+overshot near 410 mV at ss, 1.71 V, -40 C with low R and C, so that it
+took 37 us to settle, and latched at 1.77 MHz with 440 mV at sf, 1.71 V,
+-40 C with high R and C (``make crossings``, extracted). Each buffer now has
+its own bias diode, fed from the iref line by a 10 uA mirror: the swing
+that the source couples onto its gate meets a diode's low impedance, as it
+did on the iref line before, and the iref line sees only the mirror's gate.
+With it, osc_4m reads a phase error of 0.01 deg at tt with a buffer term of
+0.06 deg (model bench at tt), and settles in 9.7 us at sf_cold_high_rc,
+10.7 us at ss_cold_low_rc and 9.9 us at slow_cold (``signoff sim`` of
+osc_4m, extracted). The two mirrors add 40 uA.
 
 The node imbalance of about -0.9% at tt that the model finds (section 9.4,
 through the conveyors' shared pb and nb lines) is no longer offset by the
-buffers and now shows at the outputs. It is inside the imbalance row, but
-it uses a quarter of its margin, and it stays open in signoff/pending.
+buffers and now shows at the outputs (-0.60% at tt). It is inside the
+imbalance row, but it uses a quarter of its margin, and it stays open in
+signoff/pending.
