@@ -31,7 +31,7 @@ xservo_i node_i vcm node_q vcm ready_n ready iref vdd vss zservo
 xservo_q vcm node_q node_i vcm ready_n ready iref vdd vss zservo
 
 * outputs
-xbuf_i node_i out_i iref vdd vss buffer
-xbuf_q node_q out_q iref vdd vss buffer
+xbuf_i node_i out_i iref ready_n vdd vss buffer
+xbuf_q node_q out_q iref ready_n vdd vss buffer
 
 .ends melquad

@@ -41,8 +41,8 @@ xloss_q node_q vcm ctrl range_hi ready_n ready ready_n iref vdd vss loss_gm
 xservo_i node_i vcm node_q vcm ready_n ready iref vdd vss zservo
 xservo_q vcm node_q node_i vcm ready_n ready iref vdd vss zservo
 
-xbuf_i node_i out_i iref vdd vss buffer
-xbuf_q node_q out_q iref vdd vss buffer
+xbuf_i node_i out_i iref ready_n vdd vss buffer
+xbuf_q node_q out_q iref ready_n vdd vss buffer
 
 Cli out_i 0 2p
 Cci out_i aci 1n
