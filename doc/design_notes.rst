@@ -346,94 +346,116 @@ Q leads I instead of lagging it, would read as the same magnitude.
 5 Crossing corners
 ------------------
 
-``make crossings`` ran every bench of the whole circuit at the four crossing
-corners of runs/crossings.toml, on the extracted core, on 2026-12-25 at the
-design revision that carries this section (ff_lowsupply: ff, 1.71 V, 85 C,
-low R and C; ss_cold_low_rc: ss, 1.71 V, -40 C, low R and C; ff_high_rc:
-ff, 1.89 V, 85 C, high R and C; ss_hot: ss, 1.71 V, 85 C, high R and C).
-The typical-corner rows (frequency_*_typical, power) do not apply there.
+``make crossings`` ran every bench of the whole circuit at the six crossing
+corners of runs/crossings.toml, on the extracted core, on 2026-12-25 at a
+revision with the buffers' own bias diodes, an attempt of section 11 that
+is not kept; ff_lowsupply: ff, 1.71 V, 85 C, low R
+and C; ss_cold_low_rc: ss, 1.71 V, -40 C, low R and C; ff_high_rc: ff,
+1.89 V, 85 C, high R and C; ss_hot: ss, 1.71 V, 85 C, high R and C;
+fs_hot_low_rc: fs, 1.89 V, 85 C, low R and C; sf_cold_high_rc: sf,
+1.71 V, -40 C, high R and C. The typical-corner rows (frequency_*_typical,
+power) do not apply there.
 
 .. list-table:: Crossing corners, extracted core
    :header-rows: 1
-   :widths: 24 19 19 19 19
+   :widths: 22 13 13 13 13 13 13
 
    * - Figure
      - ff_lowsupply
      - ss_cold_low_rc
      - ff_high_rc
      - ss_hot
+     - fs_hot_low_rc
+     - sf_cold_high_rc
    * - osc_1m frequency, amplitude I
-     - 1.239 MHz, 144.0 mV
-     - 1.323 MHz, 149.4 mV
+     - 1.238 MHz, 143.5 mV
+     - 1.321 MHz, 149.0 mV
      - 0.749 MHz, 143.3 mV
-     - 0.752 MHz, 145.7 mV
+     - 0.752 MHz, 145.6 mV
+     - 1.219 MHz, 136.0 mV
+     - 0.796 MHz, 147.9 mV
    * - osc_1m phase error, THD of I
-     - -0.26 deg, 0.63%
-     - -0.30 deg, 0.29%
-     - -0.27 deg, 0.89%
-     - -0.25 deg, 0.50%
+     - 0.05 deg, 0.37%
+     - 0.09 deg, 0.31%
+     - 0.02 deg, 0.45%
+     - 0.07 deg, 0.27%
+     - -0.05 deg, 0.62%
+     - 0.05 deg, 0.49%
    * - osc_4m frequency, amplitude I
-     - 5.053 MHz, 143.0 mV
-     - 5.412 MHz, 148.5 mV
-     - 3.055 MHz, 143.1 mV
-     - 3.062 MHz, 145.0 mV
+     - 5.021 MHz, 142.6 mV
+     - 5.375 MHz, 148.0 mV
+     - 3.044 MHz, 142.8 mV
+     - 3.050 MHz, 144.4 mV
+     - 4.944 MHz, 133.3 mV
+     - 3.241 MHz, 147.2 mV
    * - osc_4m phase error, THD of I
-     - 0.54 deg, 0.26%
-     - 0.40 deg, 0.27%
-     - 0.30 deg, 0.25%
-     - 0.25 deg, 0.23%
-   * - osc_4m settling, envelope error 30 us after enable
-     - 6.2 us, 0.10%
-     - 7.5 us, 0.25%
-     - 11.1 us, 1.03%
-     - 3.7 us, 0.28%
+     - 0.08 deg, 0.19%
+     - 0.01 deg, 0.29%
+     - 0.01 deg, 0.14%
+     - -0.01 deg, 0.18%
+     - 0.08 deg, 0.10%
+     - 0.00 deg, 0.36%
+   * - Settling, osc_1m and osc_4m
+     - 9.9 us, 5.9 us
+     - 13.3 us, 10.7 us
+     - 19.5 us, 12.9 us
+     - 10.0 us, 7.5 us
+     - 14.2 us, 2.3 us
+     - 11.6 us, 9.7 us
    * - range_switch ratio
-     - 4.075
-     - 4.086
-     - 4.076
+     - 4.051
+     - 4.062
+     - 4.060
+     - 4.056
+     - 4.052
      - 4.071
    * - conveyor pole, Zout
-     - 205 MHz, 8.1 MOhm
-     - 402 MHz, 14.1 MOhm
-     - 92.1 MHz, 20.1 MOhm
-     - 329 MHz, 16.4 MOhm
-   * - conveyor ringing (ccii_ring)
-     - 0 mV
-     - 5e-05 mV
-     - 0 mV
-     - 0 mV
-   * - follower loop phase margin
-     - 54.8 deg
-     - 46.5 deg
-     - 62.4 deg
-     - 60.5 deg
-   * - rail loop phase margin
-     - 64.0 deg
-     - 55.1 deg
-     - 64.2 deg
-     - 55.0 deg
-   * - servo output resistance at 1 MHz
-     - 35.0 MOhm
-     - 46.9 MOhm
-     - 31.0 MOhm
-     - 47.7 MOhm
-   * - bias start
-     - 0.16 us
-     - 0.11 us
-     - 0.08 us
-     - 0.14 us
+     - 209 MHz, 8.1 MOhm
+     - 389 MHz, 14.1 MOhm
+     - 92.7 MHz, 20.1 MOhm
+     - 342 MHz, 16.4 MOhm
+     - 243 MHz, 6.6 MOhm
+     - 94.3 MHz, 23.5 MOhm
+   * - Rx and switch, 1 MHz and 4 MHz
+     - 239 Ohm, 115 Ohm
+     - 182 Ohm, 97 Ohm
+     - 178 Ohm, 93 Ohm
+     - 95 Ohm, 106 Ohm
+     - 905 Ohm, 280 Ohm
+     - 118 Ohm, 71 Ohm
+   * - follower loop margin, step peak ratio
+     - 50.8 deg, 19.5%
+     - 42.7 deg, 23.8%
+     - 58.7 deg, 4.3%
+     - 56.8 deg, 7.9%
+     - 52.2 deg, 21.7%
+     - 52.1 deg, 10.8%
+   * - rail loop margin
+     - 63.9 deg
+     - 54.6 deg
+     - 63.8 deg
+     - 54.5 deg
+     - 87.3 deg
+     - 58.2 deg
+   * - servo output resistance, bias start
+     - 35.0 MOhm, 0.12 us
+     - 46.9 MOhm, 0.12 us
+     - 31.0 MOhm, 0.08 us
+     - 47.7 MOhm, 0.14 us
+     - 51.6 MOhm, 0.15 us
+     - 25.1 MOhm, 0.09 us
 
-Every bench gives its figures at every crossing, and the 4 MHz range
-settles at each of them, with the fixed loss of the 4 MHz range in place
-(section 2). One case misses a row and is listed in signoff/pending: at
-ff_high_rc the conveyor pole reads 92.1 MHz, worst at Y = 0.4 V (2.49 deg
-of lag at 4 MHz on the Z+ path), against 115 MHz, a figure that the
-specification sets for the slow and cold corner. A revision before the
-boosted Z cascodes read 127 MHz there; the cause of the drop is not
-isolated. The follower loop's 46.5 deg at ss_cold_low_rc is close to its
-45 deg. The envelope at ff_high_rc is still 1.03% (4 MHz) and 1.36%
-(1 MHz) off its final value 30 us after enable, though it settles within
-10% by 11.1 us.
+Every bench gives its figures at every crossing, and both ranges start and
+settle at each of them. Five cases miss a row, each listed in
+signoff/pending: the conveyor pole at ff_high_rc (92.7 MHz) and at
+sf_cold_high_rc (94.3 MHz), both net lags (section 7.1); rx_switch_1m at
+fs_hot_low_rc (905 Ohm, section 7.4); and at ss_cold_low_rc the follower
+loop's margin (42.7 deg against 45) and the step's peak ratio (23.8%
+against 23%), which the shielded X tracks moved from the 45.1 deg and 22.0%
+of section 7.5. With the buffers' filtered gate lines that the design keeps,
+the 4 MHz start latches at sf_cold_high_rc and settles after 37 us at
+ss_cold_low_rc (section 11, signoff/pending); the other figures of the
+table were not rerun with them.
 
 6 Two hundred mismatch samples
 ------------------------------
@@ -478,9 +500,9 @@ earlier revision without them reached -209 mV to +185 mV in the 1 MHz
 range, with 28 samples over 1% THD). In the 1 MHz range 13 samples still
 read a THD of I or Q over 1% (1.53% at most), though every corner reads
 0.65% or less; the THD rows judge the corners only, so no row catches
-them. Their node offsets are small, so the cause is not the offset; it is
-not isolated, and the case stays open in signoff/pending
-(thd_1m_under_mismatch).
+them. Their node offsets are small, so the cause is not the offset. It was
+found later in the rectifiers' ripple and fixed (section 10); this run was
+not repeated on the revision with the fix.
 
 7 Conveyor phase parts, headroom and damping
 --------------------------------------------
@@ -1500,23 +1522,61 @@ their 200 uA source from the shared iref line, and the source's drain swings
 with the output, so its gate-drain capacitance put each output's swing on
 the line and into the other buffer's current.
 
-The first fix filtered each buffer's gate line (400 kOhm and 4 pF to vdd,
-with a switch across the resistor while held). It removed the crosstalk
-(buffer term 0.0004 deg, osc_4m at tt -0.04 deg), but the source's own swing
-then stayed on its high-impedance gate, and the start-up of the 4 MHz range
-overshot near 410 mV at ss, 1.71 V, -40 C with low R and C, so that it
-took 37 us to settle, and latched at 1.77 MHz with 440 mV at sf, 1.71 V,
--40 C with high R and C (``make crossings``, extracted). Each buffer now has
-its own bias diode, fed from the iref line by a 10 uA mirror: the swing
-that the source couples onto its gate meets a diode's low impedance, as it
-did on the iref line before, and the iref line sees only the mirror's gate.
-With it, osc_4m reads a phase error of 0.01 deg at tt with a buffer term of
-0.06 deg (model bench at tt), and settles in 9.7 us at sf_cold_high_rc,
-10.7 us at ss_cold_low_rc and 9.9 us at slow_cold (``signoff sim`` of
-osc_4m, extracted). The two mirrors add 40 uA.
+Each buffer now filters its own gate line, 400 kOhm and 4 pF to vdd (a
+100 kHz pole), with a switch across the resistor while the core is held, as
+the offset servos do. The model's buffer term falls to 0.0004 deg, and
+osc_4m at tt reads a phase error of -0.04 deg (model bench at tt,
+extracted). The 20 samples of ``signoff sim signoff/melquad.toml osc_4m
+--corner tt --samples 20`` read -0.37 deg and -3.17% at mean and 3 sigma
+(mismatch_phase_4m and mismatch_imbalance_4m, met).
+
+The source's own swing now stays on its high-impedance gate, and the start
+of the 4 MHz range suffers at two cold crossings (``make crossings``,
+extracted): at ss, 1.71 V, -40 C with low R and C it overshoots near 410 mV
+and settles only after 37 us, and at sf, 1.71 V, -40 C with high R and C it
+latches at 1.77 MHz with 440 mV. At slow_cold it settles in 19.7 us. Two
+other buffers were run against it, with the following figures.
+
+.. list-table:: Buffer bias, 4 MHz range, extracted core
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Bias of the 200 uA source
+     - Start at sf_cold_high_rc and ss_cold_low_rc
+     - mismatch_imbalance_4m, 20 samples (mean, sigma)
+   * - Shared iref line (before)
+     - 14.6 us and 10.7 us
+     - +4.10% (+0.55%, 1.18%), missed
+   * - Filtered gate line (taken)
+     - latched, and 37.0 us
+     - -3.17% (-0.11%, 1.02%), met
+   * - Own bias diode fed by a 10 uA mirror
+     - 9.7 us and 10.7 us
+     - -4.06% (-0.52%, 1.18%), missed
+
+The own-diode buffer fixes the start and reads a phase error of 0.01 deg at
+tt, but its 20 samples miss the imbalance row, as do the shared line's. The
+imbalance row has too little margin for either (R30 of the design review,
+section 12), so the filtered line is kept until the Z copies match better,
+and the cold start stays open in signoff/pending (crossing_cold_start_4m).
+The crossing figures of section 5 were read with the own-diode buffer.
 
 The node imbalance of about -0.9% at tt that the model finds (section 9.4,
 through the conveyors' shared pb and nb lines) is no longer offset by the
-buffers and now shows at the outputs (-0.60% at tt). It is inside the
-imbalance row, but it uses a quarter of its margin, and it stays open in
-signoff/pending.
+buffers. It is inside the imbalance row, but it uses a quarter of its
+margin, and it stays open in signoff/pending.
+
+12 Z- mirror area
+-----------------
+
+The Z copies set the imbalance (section 7.7), most of it the Z- nfet mirror
+on bic (MNZID, MNZN and the half copy MNSS). Enlarging it was tried on the
+extracted core with the own-diode buffer (``signoff run
+signoff/melquad_core.toml``, ``signoff sim`` of ccii_ring, ccii_loop and 20
+samples of osc_4m at tt). At four times the area (L = 1 um, 8 um fingers)
+DRC and LVS passed, the pole read 139.1 MHz at slow_cold (Z- path) and
+mismatch_imbalance_4m -3.33% (sigma 0.88%), but the gates on bic loaded the
+sink drive loop and the step's peak ratio read 28.0% at fast_hot against
+23% (24.4% with the nulling resistor at 4 um). At twice the area (L = 0.7 um)
+the ratio read 24.7%. Neither is kept, and the imbalance margin stays open
+in signoff/pending (imbalance_z_mirror_area).

@@ -2,7 +2,7 @@
 
 Melquad is a transistor-level quadrature sine source on SKY130. It gives I and Q tones at 1 MHz or 4 MHz, selected by a pin, for the calibration of I/Q imbalance in a low-IF receiver. It is a two-CCII quadrature oscillator: two lossless integrators in a loop with one inversion, each a conveyor driving a switched resistor bank and integrating its Z current on a MIM capacitor. A signed loss transconductance, applied equally on node I and node Q, sets the amplitude. Because the loss leads both nodes by the same angle, the conveyors' common excess phase cancels and only the difference between the two stages appears as quadrature error.
 
-Every analog block is transistors. The core (both conveyors, both resistor banks and both integrating capacitors) is drawn in Magic as one common-centroid leaf, and every bench of the whole circuit simulates its extracted netlist. Every transistor row of the specification is met on the extracted core at the three corners. The conveyor pole at one crossing corner, the THD of some 1 MHz samples of the 200-sample mismatch run and the lvt mirrors, a departure from the specification's conveyor, are listed in signoff/pending. The squarer, the sequencer and the Python model are still to come.
+Every analog block is transistors. The core (both conveyors, both resistor banks and both integrating capacitors) is drawn in Magic as one common-centroid leaf with node I and node Q shielded from each other, and every bench of the whole circuit simulates its extracted netlist. A Python model (model/) predicts the frequency, phase error and imbalance of the 4 MHz range from block simulations of the extracted core at each corner, and estimates its phase noise. Every transistor, extracted and model row of the specification is met at the three corners of CI. The open items, among them the conveyor at three crossing corners and the stretch phase-noise row, are listed in signoff/pending. The squarer, the sequencer and the datasheet are still to come.
 
 ## 1 Block diagram
 
@@ -23,9 +23,9 @@ The signal path runs through the two conveyor stages and back, as the following 
             +--------+                    +---- buffer -------> out_q
 
    node_i, node_q --> zservo I, Q (offset servo, each trims the other node's current)
-   out_i, out_q --> rectifier I, Q --> agc_ota (filter, preset, start gear) --> ctrl --> loss_gm I and Q
+   out_i, out_q --> rectifier I, Q --> agc_ota (filter with a second pole, preset, start gear) --> ctrl --> loss_gm I and Q
    range_hi --> rcbank (R1, R2), agc_ota preset, loss_gm fixed loss (4 MHz range)
-   en, iref --> bias (beta multiplier, bias-ready delay)
+   en, iref --> bias (beta multiplier, bias-ready delay); iref --> each buffer's own bias diode
    vref --> cm_rail (servoed flipped-voltage follower) --> vcm, 0.6 V
 ```
 
@@ -47,63 +47,70 @@ The ready and clk_i pins come with the sequencer and squarer, which are not buil
 
 ## 3 Results
 
-The extracted column is the spec table of `signoff run signoff/melquad.toml --only spec` of 2026-12-25 on the design revision that carries this table, with the drawn core extracted (Magic, capacitance only) in every bench; the clean-clone CI run of the same revision prints the same table. The schematic column is `make schematic` of the same day and revision, every bench on the schematic core; its ccii_port figures come from the same deck run by ngspice with the hierarchical net names kept (runs/schematic_port.sh, called by `make schematic`), since `signoff sim` rewrites them for the extracted core's flat names (signoff/pending, schematic_net_names). Figures are the worst over the three corners (tt, slow_cold, fast_hot) unless a corner is named. Mismatch rows use 20 fixed-seed samples at tt and were run on the extracted core only.
+The extracted column is the spec table of the clean-clone `.ci/run` of 2026-12-25 at commit 2edefa7, the design revision that carries this table (SIGNOFF PASS for melquad_core, SIGNOFF OPEN for melquad with 39 of 44 rows met and the five logic rows open), with the drawn core extracted (Magic, capacitance only) in every bench. The schematic column is `make schematic` of the same day on the same design, every bench on the schematic core with `signoff sim --schematic`. Figures are the range over the three corners (tt, slow_cold, fast_hot) unless a corner is named. Mismatch rows use 20 fixed-seed samples at tt and were run on the extracted core only.
 
 | Row | Limit | Schematic | Extracted | Status (extracted) |
 |---|---|---|---|---|
-| frequency_1m_typical | 0.95 to 1.05 MHz | 1.042 MHz | 0.981 MHz | met |
-| frequency_4m_typical | 3.8 to 4.2 MHz | 4.230 MHz | 4.011 MHz | met |
-| frequency_1m | 0.7 to 1.4 MHz | 0.843 to 1.326 MHz | 0.798 to 1.241 MHz | met |
-| frequency_4m | 2.8 to 5.6 MHz | 3.420 to 5.373 MHz | 3.257 to 5.066 MHz | met |
-| phase_error_1m | within 3 deg | 0.13 deg (fast_hot) | -0.28 deg (fast_hot) | met |
-| phase_error_4m | within 3 deg | 1.25 deg (fast_hot) | 0.53 deg (fast_hot) | met |
-| phase_error_4m_typical (goal) | within 1.5 deg | 1.01 deg | 0.36 deg | met |
-| mismatch_phase_4m | within 3 deg, 3 sigma | not run | 0.68 deg | met |
-| mismatch_imbalance_4m | within 4%, 3 sigma | not run | 3.21% | met |
-| range_ratio | 3.84 to 4.16 | 4.048 to 4.057 | 4.079 to 4.084 | met |
-| thd_1m | 1% | 0.64% (fast_hot) | 0.65% (fast_hot) | met |
-| thd_4m | 1% | 0.35% (slow_cold) | 0.34% (slow_cold) | met |
-| settle_1m, settle_4m | 40 us | 9.4 us, 7.8 us | 13.3 us, 8.0 us | met |
-| amplitude_i_1m, amplitude_q_1m | 120 to 200 mV | 144.1 to 148.1 mV | 143.9 to 148.3 mV | met |
-| amplitude_i_4m, amplitude_q_4m | 120 to 200 mV | 144.2 to 148.4 mV | 142.9 to 147.6 mV | met |
-| amplitude_loop_1m, amplitude_loop_4m | 2% | 0.02%, 0.02% | 0.02%, 0.04% | met |
-| power_1m, power_4m | 4 mW at tt | 2.58 mW | 2.58 mW | met |
-| conveyor_pole | 115 MHz | 81.7 MHz (slow_cold) | 215.6 MHz (slow_cold) | met |
-| conveyor_zout | 5 MOhm | 9.4 MOhm (fast_hot) | 10.2 MOhm (fast_hot) | met |
-| rx_switch_1m | 300 Ohm | 174 Ohm (fast_hot) | 226 Ohm (fast_hot) | met |
-| rx_switch_4m | 300 Ohm | 95 Ohm (fast_hot) | 100 Ohm (fast_hot) | met |
-| conveyor_phase_margin | 45 deg | 64.0 deg (fast_hot) | 55.7 deg (fast_hot) | met |
-| cm_rail_phase_margin | 45 deg | 56.0 deg (slow_cold) | 53.9 deg (slow_cold) | met |
+| frequency_1m_typical | 0.95 to 1.05 MHz | 1.043 MHz | 0.981 MHz | met |
+| frequency_4m_typical | 3.8 to 4.2 MHz | 4.214 MHz | 3.991 MHz | met |
+| frequency_1m | 0.7 to 1.4 MHz | 0.843 to 1.327 MHz | 0.797 to 1.24 MHz | met |
+| frequency_4m | 2.8 to 5.6 MHz | 3.41 to 5.35 MHz | 3.25 to 5.03 MHz | met |
+| phase_error_1m | within 3 deg | -0.01 to 0.03 deg | 0.04 to 0.09 deg | met |
+| phase_error_4m | within 3 deg | 0.16 to 0.19 deg | -0.09 to -0.04 deg | met |
+| phase_error_4m_typical (goal) | within 1.5 deg | 0.19 deg | -0.04 deg | met |
+| mismatch_phase_4m | within 3 deg, 3 sigma | not run | -0.44 deg | met |
+| mismatch_imbalance_4m | within 4%, 3 sigma | not run | -3.93% | met, with little margin (signoff/pending) |
+| range_ratio | 3.84 to 4.16 | 4.02 to 4.04 | 4.06 to 4.07 | met |
+| thd_1m | 1% | 0.38% (fast_hot) | 0.41% (slow_cold) | met |
+| thd_4m | 1% | 0.33% (slow_cold) | 0.30% (slow_cold) | met |
+| settle_1m, settle_4m | 40 us | 14.7 us, 10.7 us (slow_cold) | 15.0 us, 19.7 us (slow_cold) | met |
+| amplitude_i_1m, amplitude_q_1m | 120 to 200 mV | 144.1 to 148.4 mV | 143.5 to 148.5 mV | met |
+| amplitude_i_4m, amplitude_q_4m | 120 to 200 mV | 144.7 to 147.9 mV | 142.7 to 147.6 mV | met |
+| amplitude_loop_1m, amplitude_loop_4m | 2% | 0.01%, 0.03% | 0.01%, 0.03% | met |
+| power_1m, power_4m | 4 mW at tt | 2.58 mW | 2.58 mW, 2.57 mW | met |
+| conveyor_pole | 115 MHz | 78.4 MHz (slow_cold) | 221.7 MHz (slow_cold) | met |
+| conveyor_zout | 5 MOhm | 10.3 MOhm (fast_hot) | 10.2 MOhm (fast_hot) | met |
+| rx_switch_1m | 300 Ohm | 231 Ohm (fast_hot) | 226 Ohm (fast_hot) | met |
+| rx_switch_4m | 300 Ohm | 107 Ohm (fast_hot) | 100 Ohm (fast_hot) | met |
+| conveyor_phase_margin | 45 deg | 61.9 deg (fast_hot) | 51.8 deg (fast_hot) | met |
+| cm_rail_phase_margin | 45 deg | 55.9 deg (slow_cold) | 53.4 deg (slow_cold) | met |
 | bias_startup | 2 us | 0.17 us | 0.11 us | met |
-| mismatch_amplitude_i_1m, _q_1m (project rows) | 120 to 200 mV, every sample | not run | 132.3 to 162.3 mV | met |
-| mismatch_amplitude_i_4m, _q_4m (project rows) | 120 to 200 mV, every sample | not run | 131.7 to 161.1 mV | met |
+| model_frequency (model against extracted) | within 3% | not run | -0.27% to -0.15% | met |
+| phase_noise_4m (stretch, model estimate) | -100 dBc/Hz | not run | -96.0 to -91.4 dBc/Hz | missed, gates nothing (signoff/pending) |
+| mismatch_amplitude_i_1m, _q_1m (project rows) | 120 to 200 mV, every sample | not run | 132.7 to 162.0 mV | met |
+| mismatch_amplitude_i_4m, _q_4m (project rows) | 120 to 200 mV, every sample | not run | 131.6 to 161.1 mV | met |
+| mismatch_thd_i_1m, _q_1m (project rows) | 1%, every sample | not run | 0.09% to 0.34% | met |
+| node_coupling (project row, extracted wiring) | 2 fF | not run | 0.91 fF | met |
 | conveyor_ring (project row) | 1 mV | 0 mV | 5e-05 mV | met |
+| conveyor_damping (project row) | 23% | 9.1% (slow_cold) | 20.9% (fast_hot) | met |
 | servo_zout (project row) | 20 MOhm | 35.7 MOhm (fast_hot) | 35.7 MOhm (fast_hot) | met |
-| core_conveyor_pole (core alone, `signoff run signoff/melquad_core.toml`) | 115 MHz | 81.7 MHz (slow_cold) | 215.6 MHz (slow_cold) | met |
+| core_conveyor_pole (core alone, `signoff run signoff/melquad_core.toml`) | 115 MHz | not run | 221.7 MHz (slow_cold) | met |
 
-The specification sets the pole after extraction, and the MIM capacitors are drawn short for the extracted wiring, so the schematic core runs about 6% fast (frequency_4m_typical 4.230 MHz there) and its conveyor pole reads lower than the extracted one (81.7 MHz against 215.6 MHz at slow_cold); the cause of that pole difference is not found (doc/design_notes.rst, section 2). The node offsets of the 20 mismatch samples, read from each sample's run, are -16.6 mV to +4.1 mV in the 1 MHz range and -23.9 mV to +7.6 mV in the 4 MHz range, with the offset servo on each node. The model and logic rows wait for those parts. doc/design_notes.rst keeps each design failure met and its fix.
+The model predicts the 4 MHz frequency within 0.3% of the transistors at each corner (3.983 MHz against 3.991 MHz at tt). Its phase error reads -0.27 deg against the transistors' -0.04 deg at tt, and its imbalance -0.89% against -0.56%, both within the model's misses recorded in doc/design_notes.rst, section 9.4.
 
-The core is 891.9 um by 96.0 um, 85619 um2 (LVS of `signoff run signoff/melquad_core.toml`), with DRC clean in both decks and LVS matching:
+The schematic core reads a lower conveyor pole than the extracted one (78.4 MHz against 215 MHz at slow_cold), because the drawn wiring on X and on the unselected bank string adds about 164 fF of X capacitance, whose current the Z mirrors copy as a phase lead (doc/design_notes.rst, section 7.2); the specification sets the pole after extraction. The MIM capacitors are drawn short for the extracted wiring, so the schematic core runs about 5% fast. The model column of the model rows compares the Python model with osc_4m's deck run in the same bench on the same extracted netlist (doc/design_notes.rst, section 9).
+
+The core is 897.5 um by 134.2 um, 120439 um2 (`signoff extract`), with DRC clean in both decks and LVS matching. Node I and node Q are joined by 0.91 fF of wiring, and x1 and x2 carry 66.4 fF and 67.3 fF:
 
 ![melquad_core layout](doc/melquad_core.png)
 
-The runs at the four crossing corners (`make crossings`) and the 200-sample mismatch run (`make mismatch200`), both on the extracted core and on this design revision, are recorded in doc/design_notes.rst, sections 5 and 6. The open items, each with its figure and reason, are listed in signoff/pending, which CI prints.
+The runs at the six crossing corners (`make crossings`), the conveyor's phase parts, the second harmonic under mismatch, the buffer crosstalk and the model's sensitivities are recorded in doc/design_notes.rst, sections 5, 7, 10, 11 and 9. `make mismatch200` was not rerun on this revision; the recorded 200-sample run (section 6) is of an earlier one. The open items, each with its figure and reason, are listed in signoff/pending, which CI prints.
 
 ## 4 Use
 
-The project needs the `signoff` sign-off command, xschem, ngspice, Magic, Netgen, KLayout and the sky130A PDK under `$PDK_ROOT`, with Python 3, NumPy and pytest. `.ci/run` installs NumPy and pytest in a venv under build/ and then calls the test command:
+The project needs the `signoff` sign-off command, xschem, ngspice, Magic, Netgen, KLayout and the sky130A PDK under `$PDK_ROOT`, with Python 3, NumPy and pytest. `signoff` is the project's sign-off, and only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` installs NumPy and pytest in a venv under build/ and then calls the test command:
 
 ```
 make check
 ```
 
-It netlists the xschem cells into build/, draws the core with Magic (`make layout`), runs the pytest tests of the measurement code, prints signoff/pending and runs `signoff run signoff/melquad_core.toml` (DRC, LVS, extraction and the core's pole row) and `signoff run signoff/melquad.toml` (every row of the whole circuit on the extracted core, and the planted faults). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The wall time of the last clean-clone CI run is given in the closing note of the work that changed it. One bench at one corner runs with:
+It netlists the xschem cells into build/, draws the core with Magic (`make layout`), runs the pytest tests of the measurement code and of the model, prints signoff/pending and runs `signoff run signoff/melquad_core.toml` (DRC, LVS, extraction and the core's pole row) and `signoff run signoff/melquad.toml` (every row of the whole circuit and of the model on the extracted core, and the planted faults). The wall time of the last clean-clone CI run is given in the closing note of the work that changed it. One bench at one corner runs with:
 
 ```
 make bench BENCH=osc_4m CORNER=tt
 ```
 
-Runs kept out of CI: `make schematic` (every bench on the schematic core, for the schematic column above), `make crossings` (the four crossing corners of runs/crossings.toml) and `make mismatch200` (200 mismatch samples of osc_1m and osc_4m at tt). `make picture` redraws doc/melquad_core.png from the extracted GDS.
+Runs kept out of CI: `make schematic` (every bench on the schematic core with `signoff sim --schematic`, for the schematic column above; it exits non-zero because the schematic core misses rows that the specification sets after extraction), `make crossings` (the six crossing corners of runs/crossings.toml), `make mismatch200` (200 mismatch samples of osc_1m and osc_4m at tt) and `make sensitivities` (the model's phase-error and imbalance slopes from the parameters of a model run). `make picture` redraws doc/melquad_core.png from the extracted GDS.
 
 ## 5 Files
 
@@ -115,9 +122,10 @@ The project is laid out as follows.
 | cells/*.sch | Leaf cell schematics (generated, netlisted by the Makefile into build/) |
 | spice/ | melquad_core and melquad, hand-written SPICE |
 | layout/ | Magic script that draws melquad_core (`make layout`) and the script of its picture |
-| runs/ | Configuration of the crossing corners and the schematic ccii_port script, both run outside CI |
-| benches/ | ngspice benches, one for each bench of the sign-off configuration |
-| melquad/ | Measurement code: coherent sine fit, THD, envelope and settling, and the spread of a mismatch run (`make mismatch200`) |
-| tests/ | pytest tests of the measurement code; the records in tests/cases/ are generated by tests/cases/make_cases.py; tests/faults/ holds the planted faults, each a patch whose first lines say that it is a deliberate test bug |
+| runs/ | Configuration of the crossing corners, run outside CI |
+| benches/ | ngspice benches, one for each deck bench of the sign-off configuration |
+| melquad/ | Measurement code: coherent sine fit, THD and harmonics, envelope and settling, and the spread of a mismatch run (`make mismatch200`) |
+| model/ | The oscillator model, its characterisation decks and the command bench `model` |
+| tests/ | pytest tests of the measurement code and the model; the records in tests/cases/ are generated by tests/cases/make_cases.py and the model's parameter files by tests/cases/model/make_cases.py; tests/faults/ holds the planted faults, each a patch whose first lines say that it is a deliberate test bug |
 | signoff/ | Sign-off configuration, locked limits and the pending list |
 | doc/ | Design review, design notes and the picture of the core's layout |
