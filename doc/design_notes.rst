@@ -1277,7 +1277,12 @@ the loss pairs' gates, a small part of C.
 
 ``signoff sim signoff/melquad.toml model --corner NAME --out
 build/signoff/model_NAME`` was run at tt, slow_cold and fast_hot on
-2026-12-25 at the design revision that carries this section. The model
+2026-12-25 on the core before its nodes were shielded (section 8) and
+before the buffers' bias was filtered (section 11), so the coupling and
+buffer terms below are of that revision; the clean-clone CI run of the
+present revision reads freq_error_pct -0.21%, -0.15% and -0.27%, a model
+phase error of -0.27 deg against -0.04 deg and a model imbalance of -0.89%
+against -0.56% at tt, and 0.91 fF of coupling. The model
 column is the model fed by that run's block simulations, and the extracted
 column is osc_4m's deck in the same run, both on the extracted core.
 

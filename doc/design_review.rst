@@ -350,8 +350,8 @@ that carries this table, on the extracted core.
        loss modulated at the tone makes a second harmonic. A 1 pF second
        pole on the filter node (design notes, section 10). Project rows
        mismatch_thd_i_1m and mismatch_thd_q_1m hold every sample.
-     - mismatch_thd_i_1m and _q_1m 0.09% to 0.34% (CI, 20 samples; the same
-       samples read 0.90% and 1.00% before). make mismatch200 was not rerun
+     - mismatch_thd_i_1m and _q_1m 0.09% to 0.34% (CI, 20 samples; 0.90% and 1.00% before
+       the fix). make mismatch200 was not rerun
        on this revision.
    * - R28
      - Nothing showed that the conveyor's inner loops were damped; the

@@ -2,7 +2,7 @@
 
 Melquad is a transistor-level quadrature sine source on SKY130. It gives I and Q tones at 1 MHz or 4 MHz, selected by a pin, for the calibration of I/Q imbalance in a low-IF receiver. It is a two-CCII quadrature oscillator: two lossless integrators in a loop with one inversion, each a conveyor driving a switched resistor bank and integrating its Z current on a MIM capacitor. A signed loss transconductance, applied equally on node I and node Q, sets the amplitude. Because the loss leads both nodes by the same angle, the conveyors' common excess phase cancels and only the difference between the two stages appears as quadrature error.
 
-Every analog block is transistors. The core (both conveyors, both resistor banks and both integrating capacitors) is drawn in Magic as one common-centroid leaf with node I and node Q shielded from each other, and every bench of the whole circuit simulates its extracted netlist. A Python model (model/) predicts the frequency, phase error and imbalance of the 4 MHz range from block simulations of the extracted core at each corner, and estimates its phase noise. Every transistor, extracted and model row of the specification is met at the three corners of CI. The open items, among them the conveyor at three crossing corners and the stretch phase-noise row, are listed in signoff/pending. The squarer, the sequencer and the datasheet are still to come.
+Every analog block is transistors. The core (both conveyors, both resistor banks and both integrating capacitors) is drawn in Magic as one common-centroid leaf with node I and node Q shielded from each other, and every bench of the whole circuit simulates its extracted netlist. A Python model (model/) predicts the frequency, phase error and imbalance of the 4 MHz range from block simulations of the extracted core at each corner, and estimates its phase noise. Every binding transistor, extracted and model row of the specification is met at the three corners of CI; the stretch phase-noise row is not. The open items, among them the conveyor at three crossing corners and the stretch phase-noise row, are listed in signoff/pending. The squarer, the sequencer and the datasheet are still to come.
 
 ## 1 Block diagram
 
