@@ -347,14 +347,13 @@ Q leads I instead of lagging it, would read as the same magnitude.
 ------------------
 
 ``make crossings`` ran every bench of the whole circuit at the six crossing
-corners of runs/crossings.toml, on the extracted core, on 2026-12-25 at a
-revision with the buffers' own bias diodes, an attempt of section 11 that
-is not kept; ff_lowsupply: ff, 1.71 V, 85 C, low R
-and C; ss_cold_low_rc: ss, 1.71 V, -40 C, low R and C; ff_high_rc: ff,
-1.89 V, 85 C, high R and C; ss_hot: ss, 1.71 V, 85 C, high R and C;
+corners of runs/crossings.toml, on the extracted core, on 2026-12-26 at the
+design revision that carries this section; ff_lowsupply: ff, 1.71 V, 85 C,
+low R and C; ss_cold_low_rc: ss, 1.71 V, -40 C, low R and C; ff_high_rc:
+ff, 1.89 V, 85 C, high R and C; ss_hot: ss, 1.71 V, 85 C, high R and C;
 fs_hot_low_rc: fs, 1.89 V, 85 C, low R and C; sf_cold_high_rc: sf,
 1.71 V, -40 C, high R and C. The typical-corner rows (frequency_*_typical,
-power) do not apply there.
+power) do not apply there. The figures follow.
 
 .. list-table:: Crossing corners, extracted core
    :header-rows: 1
@@ -369,52 +368,52 @@ power) do not apply there.
      - sf_cold_high_rc
    * - osc_1m frequency, amplitude I
      - 1.238 MHz, 143.5 mV
-     - 1.321 MHz, 149.0 mV
-     - 0.749 MHz, 143.3 mV
-     - 0.752 MHz, 145.6 mV
-     - 1.219 MHz, 136.0 mV
+     - 1.321 MHz, 149.1 mV
+     - 0.749 MHz, 143.2 mV
+     - 0.751 MHz, 145.6 mV
+     - 1.218 MHz, 135.2 mV
      - 0.796 MHz, 147.9 mV
    * - osc_1m phase error, THD of I
-     - 0.05 deg, 0.37%
-     - 0.09 deg, 0.31%
+     - 0.05 deg, 0.36%
+     - 0.09 deg, 0.36%
      - 0.02 deg, 0.45%
-     - 0.07 deg, 0.27%
-     - -0.05 deg, 0.62%
-     - 0.05 deg, 0.49%
+     - 0.07 deg, 0.28%
+     - -0.06 deg, 0.60%
+     - 0.05 deg, 0.56%
    * - osc_4m frequency, amplitude I
-     - 5.021 MHz, 142.6 mV
-     - 5.375 MHz, 148.0 mV
-     - 3.044 MHz, 142.8 mV
+     - 5.022 MHz, 142.7 mV
+     - 5.376 MHz, 148.1 mV
+     - 3.044 MHz, 142.6 mV
      - 3.050 MHz, 144.4 mV
-     - 4.944 MHz, 133.3 mV
-     - 3.241 MHz, 147.2 mV
+     - 4.944 MHz, 132.6 mV
+     - 3.241 MHz, 147.3 mV
    * - osc_4m phase error, THD of I
-     - 0.08 deg, 0.19%
-     - 0.01 deg, 0.29%
-     - 0.01 deg, 0.14%
-     - -0.01 deg, 0.18%
-     - 0.08 deg, 0.10%
-     - 0.00 deg, 0.36%
+     - -0.08 deg, 0.15%
+     - -0.05 deg, 0.26%
+     - -0.08 deg, 0.11%
+     - -0.05 deg, 0.16%
+     - -0.11 deg, 0.14%
+     - -0.04 deg, 0.39%
    * - Settling, osc_1m and osc_4m
-     - 9.9 us, 5.9 us
-     - 13.3 us, 10.7 us
-     - 19.5 us, 12.9 us
-     - 10.0 us, 7.5 us
-     - 14.2 us, 2.3 us
-     - 11.6 us, 9.7 us
+     - 4.2 us, 7.2 us
+     - 8.5 us, 8.6 us
+     - 8.9 us, 10.5 us
+     - 7.4 us, 8.3 us
+     - 8.6 us, 7.2 us
+     - 9.6 us, 10.0 us
    * - range_switch ratio
      - 4.051
      - 4.062
      - 4.060
      - 4.056
-     - 4.052
+     - 4.053
      - 4.071
    * - conveyor pole, Zout
-     - 209 MHz, 8.1 MOhm
-     - 389 MHz, 14.1 MOhm
+     - 209.5 MHz, 8.1 MOhm
+     - 388.9 MHz, 14.1 MOhm
      - 92.7 MHz, 20.1 MOhm
-     - 342 MHz, 16.4 MOhm
-     - 243 MHz, 6.6 MOhm
+     - 342.0 MHz, 16.4 MOhm
+     - 242.5 MHz, 6.6 MOhm
      - 94.3 MHz, 23.5 MOhm
    * - Rx and switch, 1 MHz and 4 MHz
      - 239 Ohm, 115 Ohm
@@ -444,27 +443,37 @@ power) do not apply there.
      - 47.7 MOhm, 0.14 us
      - 51.6 MOhm, 0.15 us
      - 25.1 MOhm, 0.09 us
+   * - ready delay
+     - 3.4 us
+     - 3.7 us
+     - 6.6 us
+     - 5.9 us
+     - 3.6 us
+     - 6.5 us
 
 Every bench gives its figures at every crossing, and both ranges start and
-settle at each of them. Five cases miss a row, each listed in
+settle within 10.5 us at each of them. Five cases miss a row, each listed in
 signoff/pending: the conveyor pole at ff_high_rc (92.7 MHz) and at
 sf_cold_high_rc (94.3 MHz), both net lags (section 7.1); rx_switch_1m at
 fs_hot_low_rc (905 Ohm, section 7.4); and at ss_cold_low_rc the follower
 loop's margin (42.7 deg against 45) and the step's peak ratio (23.8%
-against 23%), which the shielded X tracks moved from the 45.1 deg and 22.0%
-of section 7.5. With the buffers' filtered gate lines that the design keeps,
-the 4 MHz start latches at sf_cold_high_rc and settles after 37 us at
-ss_cold_low_rc (section 11, signoff/pending); the other figures of the
-table were not rerun with them.
+against 23%, section 7.6). A run of the revision before, with the 3 us
+ready delay, latched the 4 MHz range at sf_cold_high_rc near 1.77 MHz
+(osc_4m and range_switch) and settled the 4 MHz range at ss_cold_low_rc in
+37.0 us; the cause and the fix are in section 11.
 
 6 Two hundred mismatch samples
 ------------------------------
 
 ``make mismatch200`` ran osc_4m and osc_1m at tt with 200 fixed-seed
-mismatch samples each, on the extracted core, on 2026-12-25 at the design
-revision that carries this section, and printed the spread below
-(melquad/mismatch.py; sigma is the sample standard deviation). Every sample
-started, settled and gave figures; none failed.
+mismatch samples each, on the extracted core, on 2026-12-26, and printed
+the spread below (melquad/mismatch.py; sigma is the sample standard
+deviation). Every sample started, settled and gave figures. The run was
+made on the revision before the ready delay of section 11, which changes
+only the moment the core is released. At tt without mismatch that change
+moves the settled phase error by 0.002 deg and the imbalance by 0.03% or
+less, and delays the settling by 1.2 us to 2.9 us (``signoff sim`` of osc_1m and
+osc_4m at tt, extracted, before and after).
 
 .. list-table:: 200 mismatch samples at tt, extracted core
    :header-rows: 1
@@ -474,35 +483,32 @@ started, settled and gave figures; none failed.
      - 4 MHz range
      - 1 MHz range
    * - Phase error, mean and sigma
-     - 0.38 deg, 0.12 deg (0.73 deg at mean and 3 sigma)
-     - -0.19 deg, 0.42 deg (-1.45 deg to 1.06 deg)
+     - -0.03 deg, 0.11 deg (-0.36 deg to 0.31 deg at mean and 3 sigma)
+     - 0.15 deg, 0.39 deg (-1.02 deg to 1.32 deg)
    * - Imbalance, mean and sigma
-     - 0.22%, 1.03% (-2.87% to 3.31% at mean and 3 sigma)
-     - -0.21%, 1.10% (-3.50% to 3.07%)
+     - -0.51%, 1.06% (-3.70% to 2.68% at mean and 3 sigma)
+     - -0.53%, 1.08% (-3.77% to 2.72%)
    * - Amplitude of I and Q
-     - 124.6 mV to 172.5 mV
-     - 125.7 mV to 173.9 mV
+     - 123.0 mV to 173.0 mV
+     - 123.8 mV to 173.8 mV
    * - THD of I and Q
-     - 0.02% to 0.60%
-     - 0.21% to 1.53%, over 1% in 13 samples
+     - 0.02% to 0.55%
+     - 0.09% to 0.47%
    * - Node offsets
-     - -38.3 mV to 8.2 mV
-     - -27.8 mV to 10.7 mV
+     - -27.7 mV to 13.2 mV
+     - -16.1 mV to 8.4 mV
    * - Settling
-     - 2.8 us to 6.9 us
-     - 3.4 us to 17.3 us
+     - 5.3 us to 7.4 us
+     - 3.1 us to 16.2 us
 
-The rows judged on mismatch hold over the 200 samples: mismatch_phase_4m
-0.73 deg and mismatch_imbalance_4m 3.31% at 3 sigma (the 20 samples of CI
-read 0.68 deg and 3.21%), and every amplitude lies inside 120 mV to
-200 mV. With the offset servos the node offsets stay within 39 mV (an
-earlier revision without them reached -209 mV to +185 mV in the 1 MHz
-range, with 28 samples over 1% THD). In the 1 MHz range 13 samples still
-read a THD of I or Q over 1% (1.53% at most), though every corner reads
-0.65% or less; the THD rows judge the corners only, so no row catches
-them. Their node offsets are small, so the cause is not the offset. It was
-found later in the rectifiers' ripple and fixed (section 10); this run was
-not repeated on the revision with the fix.
+Every row judged on mismatch holds over the 200 samples: mismatch_phase_4m
+-0.36 deg and mismatch_imbalance_4m -3.70% at 3 sigma (the 20 samples of CI
+read -0.44 deg and -3.93%), mismatch_thd_i_1m and mismatch_thd_q_1m 0.47%
+and 0.43% at most, and every amplitude lies inside 120 mV to 200 mV. No
+sample reads a THD over 1% in either range, against 13 samples in the 1 MHz
+range before the amplitude loop's second pole (section 10). The imbalance
+keeps a margin of only 0.3% at 3 sigma, its mean of -0.51% being the
+whole circuit's imbalance at tt (sections 9.4 and 12).
 
 7 Conveyor phase parts, headroom and damping
 --------------------------------------------
@@ -929,7 +935,36 @@ the extracted core and "schematic" the same run with ``--schematic``.
        78.4 MHz (schematic), but the margin fell from 59.6 deg to 49.5 deg
        at fast_hot (schematic), which would leave the extracted 52.3 deg
        under 45 deg. Second attempt: L = 2 um, W = 60 um, Rx 494 Ohm
-       (schematic), still over 300 Ohm. Both rejected. Open, listed as a
+       (schematic), still over 300 Ohm. Both rejected. An operating point
+       at that corner (schematic, Y = 0.4 V, 1 MHz range) then showed that
+       the loop gain of about 600 accounts for only about 70 Ohm. gn rests
+       28 mV to 38 mV above dn at every corner, since MNG carries 1.27
+       times the half-tail current (MPG at L = 1 um against MPT at L = 2 um)
+       and is shorter than the mirror. MP1 then has 38 mV less Vsd than MP2
+       and a gds of 15.6 uS against 11.1 uS, which turns the common-mode
+       swing of Y into a gain error of 2.2%. Third attempt: MNG at
+       W = 120 um, which puts gn at 0.463 V against dn at 0.461 V
+       (schematic). Rx read 139 Ohm at fs_hot_low_rc and 66 Ohm at
+       fast_hot (extracted), but ccii_loop read 44.9 deg and ccii_ring
+       23.9% at fast_hot (51.8 deg and 20.9% before), and 36.8 deg and
+       33.8% at ss_cold_low_rc. Rejected. Open, listed as a crossing miss.
+   * - ccii_loop reads 42.7 deg and ccii_ring 23.8% at ss_cold_low_rc,
+       Y = 0.8 V, 1 MHz range (extracted), against 45 deg and 23%.
+     - The loop phase reaches -180 deg near 145 MHz with a loop gain of
+       0.47, so the gain margin is about 6.5 dB and the step's peak ratio
+       follows it (half period of the ring 3.4 ns). The pole of the mirror
+       at dn is part of what damps it, so anything that speeds the loop
+       near 150 MHz makes the damping worse.
+     - The nulling resistor at L = 4 um and 5 um (row above). Third
+       attempt: the Miller capacitor XCC from 13 um to 13.5 um square,
+       46.3 deg and 17.2% there, but the conveyor pole fell from 265 MHz to
+       198 MHz at tt, from 222 MHz to 167 MHz at slow_cold, and to 79.3 MHz
+       and 80.9 MHz at ff_high_rc and sf_cold_high_rc, where it already
+       misses. Rejected. Scaled in place on the extracted netlist: MNF at
+       1.5 and 2 times (41.4 deg, 39.7 deg), MNG at 1.5 times (40.2 deg),
+       the second stage current at 1.5 times (50.1 deg but 28.3%), XCC at
+       14 um (49.4 deg and 11.2%, but a pole of 69.6 MHz at ff_high_rc), the
+       load mirror at L = 0.5 um (49.9 deg but 65.5%). Open, listed as a
        crossing miss.
    * - conveyor_pole reads 93.0 MHz at sf_cold_high_rc, Y = 0.8 V, Z+
        (extracted), a net lag of 2.46 deg.
@@ -1516,8 +1551,8 @@ of osc_1m, osc_4m and range_switch at the three corners, extracted core).
 The project rows mismatch_thd_i_1m and mismatch_thd_q_1m hold every
 sample of the 1 MHz range at 1%.
 
-11 Buffer crosstalk
--------------------
+11 Buffer crosstalk and the cold start
+-------------------------------------
 
 With the node coupling removed (section 8), the 4 MHz phase error at tt rose
 from 0.36 deg to 0.72 deg (``signoff sim`` of osc_4m at tt, extracted). The
@@ -1535,12 +1570,12 @@ extracted). The 20 samples of ``signoff sim signoff/melquad.toml osc_4m
 --corner tt --samples 20`` read -0.37 deg and -3.17% at mean and 3 sigma
 (mismatch_phase_4m and mismatch_imbalance_4m, met).
 
-The source's own swing now stays on its high-impedance gate, and the start
-of the 4 MHz range suffers at two cold crossings (``make crossings``,
-extracted): at ss, 1.71 V, -40 C with low R and C it overshoots near 410 mV
-and settles only after 37 us, and at sf, 1.71 V, -40 C with high R and C it
-latches at 1.77 MHz with 440 mV. At slow_cold it settles in 19.7 us. Two
-other buffers were run against it, with the following figures.
+With the filtered lines and the ready delay of 3 us that the bias cell then
+had, the start of the 4 MHz range suffered at two cold crossings (``make
+crossings``, extracted): at ss, 1.71 V, -40 C with low R and C it settled
+only after 37 us, and at sf, 1.71 V, -40 C with high R and C it latched at
+1.77 MHz. At slow_cold it settled in 19.7 us. Two other buffers were run
+against it, with the following figures.
 
 .. list-table:: Buffer bias, 4 MHz range, extracted core
    :header-rows: 1
@@ -1562,26 +1597,173 @@ other buffers were run against it, with the following figures.
 The own-diode buffer fixes the start and reads a phase error of 0.01 deg at
 tt, but its 20 samples miss the imbalance row, as do the shared line's. The
 imbalance row has too little margin for either (R30 of the design review,
-section 12), so the filtered line is kept until the Z copies match better,
-and the cold start stays open in signoff/pending (crossing_cold_start_4m).
-The crossing figures of section 5 were read with the own-diode buffer.
+section 12), so the filtered line is kept.
 
-The node imbalance of about -0.9% at tt that the model finds (section 9.4,
-through the conveyors' shared pb and nb lines) is no longer offset by the
-buffers. It is inside the imbalance row, but it uses a quarter of its
-margin, and it stays open in signoff/pending.
+The start at sf_cold_high_rc was traced with osc_4m's deck run by ngspice
+outside the bench (extracted core, with the buffer gate lines, the iref
+line, the rail, ctrl, sense and target saved). The hold is released near
+4.5 us. The fast gear then takes the loss too far, and the tone falls to
+about 17 mV by 8 us. The slow loop lowers the loss again, the tone grows
+about fourteen times from 10 us to 12 us (a net negative conductance near
+12 uS per node, which the slow loop cannot follow), and at 12 us it runs
+into an oscillation from rail to rail at 1.8 MHz (nodes 0.03 V to 1.58 V)
+with ctrl at its full-loss end (0.39 V). The latched state is a
+large-signal oscillation that the starved loss pairs cannot pull back.
+Three attempts on the amplitude loop and the buffer bias were run first,
+and none is kept.
 
-12 Z- mirror area
------------------
+.. list-table:: Attempts on the cold start before its cause was found
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Change
+     - Figures
+   * - Negative pair's tail from 2 uA to 4 uA and fixed loss from 300 kOhm
+       to 200 kOhm, so that the linear loss covers the conveyors' net lag
+       at sf_cold_high_rc (about 4 uS per node)
+     - Still latched at 1.80 MHz at sf_cold_high_rc, 33.3 us to settle at
+       ss_cold_low_rc; 6.75 us at tt (``make crossings`` benches and
+       ``signoff sim`` at tt, extracted)
+   * - The amplitude loop's fast gear twice as long (timer capacitor
+       2.6 pF to 5.2 pF), and separately its extra tail current at a
+       quarter (2.4 uA to 0.6 uA)
+     - Still latched at 1.77 MHz and 1.78 MHz at sf_cold_high_rc
+       (``signoff sim runs/crossings.toml osc_4m``, extracted)
+   * - Shared iref line without the filter, held by 20 pF of pfet gate
+       capacitance at the bias cell
+     - Phase error 0.33 deg at 4 MHz and 0.19 deg at 1 MHz at tt against
+       -0.04 deg and 0.09 deg with the filtered lines (``signoff sim``,
+       extracted), so the crosstalk stays; not run at the crossings
+
+The same trace with the own-diode buffer showed the cause. While the core
+is held, each buffer's switch joins its 4 pF gate filter to the iref line,
+so the line charges 8 pF from vdd to its level of about 0.47 V. With the
+filters it settles at about 3.8 us, against 2.5 us without them, and the
+rail and the amplitude loop, which take their bias from the same line,
+settle later still. At 4.0 us the rail still moved by 10 mV, sense read
+1.03 V and ctrl 0.84 V, where the settled loop holds about 0.88 V and
+0.42 V, so the 3 us ready delay released the core with the amplitude loop
+far from its preset. The fast gear then took the loss too far, as above.
+The own-diode buffer does not load the line, which is why it started.
+
+The ready delay of the bias cell is now about 5 us (XCDL from 0.8 pF to
+1.35 pF; ``signoff sim`` of bias_start reads 4.9 us at tt, 6.4 us at
+slow_cold and 3.6 us at fast_hot, extracted). The 4 MHz range then starts
+at sf_cold_high_rc and settles in 10.0 us, and range_switch reads a ratio
+of 4.071 there (``signoff sim runs/crossings.toml osc_4m range_switch
+--corner sf_cold_high_rc``, extracted). At the three corners of CI the
+settling reads 6.7 us, 10.6 us and 7.5 us (1 MHz, tt, slow_cold,
+fast_hot) and 7.6 us, 6.6 us and 7.0 us (4 MHz), against 3.8 us to 19.7 us
+before, and the phase error, imbalance and THD are unchanged (``signoff
+sim`` of osc_1m, osc_4m and range_switch at the three corners). The
+crossings of section 5 were run with this delay.
+
+The node imbalance through the shared bias lines was tried the same way:
+20 pF of gate capacitance from pb to vdd and from nb to vss at the bias
+cell moved the imbalance at tt from -0.56% to -0.53% (4 MHz) and from
+-0.59% to -0.64% (1 MHz), and slowed the 4 MHz settling from 6.35 us to
+7.44 us (``signoff sim`` of osc_4m and osc_1m at tt, extracted). It is not
+kept, and the whole-circuit imbalance at tt is not set by the bias lines
+alone.
+
+12 Matching of the Z- path
+--------------------------
 
 The Z copies set the imbalance (section 7.7), most of it the Z- nfet mirror
-on bic (MNZID, MNZN and the half copy MNSS). Enlarging it was tried on the
-extracted core with the own-diode buffer (``signoff run
-signoff/melquad_core.toml``, ``signoff sim`` of ccii_ring, ccii_loop and 20
-samples of osc_4m at tt). At four times the area (L = 1 um, 8 um fingers)
-DRC and LVS passed, the pole read 139.1 MHz at slow_cold (Z- path) and
-mismatch_imbalance_4m -3.33% (sigma 0.88%), but the gates on bic loaded the
-sink drive loop and the step's peak ratio read 28.0% at fast_hot against
-23% (24.4% with the nulling resistor at 4 um). At twice the area (L = 0.7 um)
-the ratio read 24.7%. Neither is kept, and the imbalance margin stays open
-in signoff/pending (imbalance_z_mirror_area).
+on bic. With the sink drive's half copy k = 0.5, the gain of the Z- output
+is::
+
+   alpha_zn = (1 + k) c_zn / (1 + k c_ss)
+
+where c_zn is the ratio of MNZN to MNZID and c_ss that of MNSS to MNZID, so
+the Z- mirror enters in full and the half copy at a third of its error. Both
+share bic. Gate area on bic lowers the Z- pole, and it also slows the sink
+drive loop through MNSS and X, which rings. A deck of 100 mirror pairs at tt
+with the kit's mismatch (MNZID into MNZN at 40 uA, outside the benches) gives
+the ratio's sigma for the sizes tried.
+
+.. list-table:: Sigma of the Z- mirror ratio, 100 pairs at tt, schematic
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - MNZID and MNZN
+     - Gate area
+     - Vgs
+     - Sigma
+   * - 16 um and 24 um, L = 0.5 um (taken)
+     - 20 um2
+     - 0.71 V
+     - 2.14%
+   * - 8 um and 12 um, L = 1 um
+     - 20 um2
+     - 0.79 V
+     - 1.19%
+   * - 32 um and 48 um, L = 1 um
+     - 80 um2
+     - 0.67 V
+     - 1.04%
+   * - 4 um and 6 um, L = 2 um
+     - 20 um2
+     - 0.98 V
+     - 0.43%
+
+Five resizes were drawn and run on the extracted core (DRC and LVS by
+``signoff run signoff/melquad_core.toml``, then ``signoff sim`` of ccii_port,
+ccii_loop and ccii_ring at slow_cold and fast_hot). None holds every row, so
+none is kept.
+
+.. list-table:: Attempts on the Z- path, extracted core
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Change
+     - Figures
+     - Result
+   * - Z- mirror at four times the area (L = 1 um, 8 um fingers), own-diode
+       buffer
+     - mismatch_imbalance_4m -3.33% (sigma 0.88%, 20 samples at tt),
+       conveyor_damping 28.0% at fast_hot (24.4% with the nulling resistor
+       at 4 um), pole 139.1 MHz at slow_cold (Z-)
+     - The sink drive loop rings. Twice the area (L = 0.7 um) read 24.7%.
+   * - MNZID, MNZN and MNSS at L = 1 um with the gate area of L = 0.5 um
+       (strong inversion)
+     - conveyor_damping 27.2% at fast_hot, conveyor_zout 3.6 MOhm at
+       fast_hot (Z-), Z- pole 133.5 MHz at fast_hot
+     - The sink drive loop rings, and MNZN leaves saturation at the drain
+       level of MNZID.
+   * - The same with a quarter copy, k = 0.25 (MPS and MPZB at 50 uA, MNZN
+       1.25 times MNZID)
+     - conveyor_damping 13.7%, but conveyor_pole 85.6 MHz at slow_cold
+       (Z-) and conveyor_zout 4.6 MOhm at fast_hot
+     - The Z- pole is lost.
+   * - k = 0.25 with the Z- mirror at twice the area, L = 0.5 um
+     - conveyor_damping 9.7%, conveyor_zout 11.8 MOhm, conveyor_pole
+       117.0 MHz at slow_cold (Z-) and 138.0 MHz on Z+ (221.6 MHz before)
+     - A smaller k puts more of Ix on the sensed follower current, so the
+       Z+ mirror lag grows as 1 / (1 + k), from -1.67 deg to -1.99 deg at
+       slow_cold. No margin is left for the crossings.
+   * - Separate diodes: MPZI split into a Z- copy of two thirds and a sink
+       drive copy of one third, each with its own cascode and nfet diode,
+       so that bic leaves the loop through X; Z- mirror at twice the area
+     - conveyor_pole 159.9 MHz and conveyor_zout 13.5 MOhm, but
+       conveyor_damping 24.1% at fast_hot, and the Z- gain falls with Y to
+       0.979 at slow_cold (0.997 at Y = 0.4 V)
+     - The sink copy's cascode (5 um fingers) does not match MPDC, which
+       matters once the sense diode leaves saturation at Y = 0.8 V (Vds
+       83 mV against a Vdsat of 130 mV, operating point at slow_cold). The
+       small sink diode is slower than bic was.
+   * - Separate diodes at one half each, cascodes with the fingers of MPDC,
+       Z- mirror at 1.5 times the area
+     - Z- gain flat with Y (1.004 to 1.007 at slow_cold), conveyor_damping
+       20.5%, but conveyor_pole 111.8 MHz at slow_cold (Z-)
+     - The Z- diode carries half the current into more area, so its pole
+       falls under 115 MHz. The estimated gain in matching was small
+       (1.05% and 0.74% for the two mirrors in place of 1.43% and 0.64%).
+
+Each lever trades the Z- pole or the damping of the loop through X against
+the match. The Z- mirror is bound by the Z- pole at bic, and the half copy,
+which must stay small and fast inside that loop, still carries a third of
+its error into alpha_zn. So 2% at 3 sigma is out of reach with this Z-
+path, and mismatch_imbalance_4m stays at its present margin (-3.93% at 3
+sigma in CI, the 200 samples in section 6). The item stays open in
+signoff/pending (imbalance_z_mirror_area).

@@ -333,12 +333,16 @@ that carries this table, on the extracted core.
      - Both corners joined runs/crossings.toml. Vds less Vdsat of every
        device at Y = 0.4 V and 0.8 V showed the sense diode and its copies
        in triode at both corners and the input pair near triode at fs
-       (design notes, section 7.4). Four resizes were tried (input pair
-       longer, sense cascodes wider, with and without a lower cascode
-       bias); each held one corner and lost another, so none was kept.
-     - make crossings (six corners, extracted, design notes section 5): 905 Ohm and 94.3 MHz there. rx_switch_1m at fs_hot_low_rc and
+       (design notes, section 7.4). An operating point at fs then put
+       the Rx on gn resting 38 mV above dn, not on the loop gain. Five
+       resizes were tried (input pair longer at two sizes, sense cascodes
+       wider, with and without a lower cascode bias, MNG twice as wide
+       with gn level with dn); each held one corner or row and lost
+       another, so none was kept (section 7.6).
+     - make crossings (six corners, extracted, design notes section 5):
+       905 Ohm and 94.3 MHz there. rx_switch_1m at fs_hot_low_rc and
        conveyor_pole at sf_cold_high_rc stay open in signoff/pending with
-       their attempts.
+       three attempts each (section 7.6).
    * - R27
      - THD over 1% under mismatch in the 1 MHz range, second harmonic
        (sample 3 of 20: H2 0.86% on I and 0.98% on Q).
@@ -351,8 +355,8 @@ that carries this table, on the extracted core.
        pole on the filter node (design notes, section 10). Project rows
        mismatch_thd_i_1m and mismatch_thd_q_1m hold every sample.
      - mismatch_thd_i_1m and _q_1m 0.09% to 0.34% (CI, 20 samples; 0.90% and 1.00% before
-       the fix). make mismatch200 was not rerun
-       on this revision.
+       the fix); 0.09% to 0.47% over the 200 samples of make
+       mismatch200, none over 1% (design notes, section 6).
    * - R28
      - Nothing showed that the conveyor's inner loops were damped; the
        ring test read only a sustained oscillation.
@@ -381,11 +385,13 @@ that carries this table, on the extracted core.
      - minor
      - The shares were found from 20 samples of ccii_port: the Z copies
        give 3.04% at 3 sigma and the banks 0.33%, and the Z- nfet mirror
-       sets most of it (design notes, section 7.7). The four-fold Z-
-       mirror area reads -3.33% but lets the stage's step ring (28.0% at
-       fast_hot, section 12), so it is not kept. The buffers' bias (section
-       11) moves the mean, and a node imbalance of about -0.9% through the
-       shared bias lines remains (section 9.4).
+       and the sink drive's half copy, both on bic, set most of it (design
+       notes, section 7.7). Five resizes and two topologies with separate
+       diodes for the Z- mirror and the half copy were drawn and run (section
+       12). Each loses the Z- pole, conveyor_zout or conveyor_damping, so
+       none is kept. 20 pF on the shared bias lines left the imbalance at
+       tt near -0.5% (section 11).
      - mismatch_imbalance_4m -3.93% (CI); -2.93% on an earlier revision (second draw of 20,
-       ``--seed 2``). Open in signoff/pending (imbalance_z_mirror_area,
+       ``--seed 2``); the 200 samples of ``make mismatch200`` in design
+       notes, section 6. Open in signoff/pending (imbalance_z_mirror_area,
        node_imbalance_bias_lines).

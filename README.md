@@ -94,7 +94,7 @@ The core is 897.5 um by 134.2 um, 120439 um2 (`signoff extract`), with DRC clean
 
 ![melquad_core layout](doc/melquad_core.png)
 
-The runs at the six crossing corners (`make crossings`), the conveyor's phase parts, the second harmonic under mismatch, the buffer crosstalk and the model's sensitivities are recorded in doc/design_notes.rst, sections 5, 7, 10, 11 and 9. `make mismatch200` was not rerun on this revision; the recorded 200-sample run (section 6) is of an earlier one. The open items, each with its figure and reason, are listed in signoff/pending, which CI prints.
+The runs at the six crossing corners (`make crossings`, every bench of this revision, both ranges starting and settling within 10.5 us at each), the conveyor's phase parts, the second harmonic under mismatch, the buffer crosstalk and the cold start, the attempts on the Z- path's matching and the model's sensitivities are recorded in doc/design_notes.rst, sections 5, 7, 10, 11, 12 and 9. `make mismatch200` (section 6) read mismatch_phase_4m -0.36 deg and mismatch_imbalance_4m -3.70% at 3 sigma over 200 samples, and no THD over 1% in either range; it was run on the revision before the longer ready delay, which moves the settled figures at tt by 0.03% or less. The open items, each with its figure and reason, are listed in signoff/pending, which CI prints.
 
 ## 4 Use
 
