@@ -503,12 +503,13 @@ osc_4m at tt, extracted, before and after).
 
 Every row judged on mismatch holds over the 200 samples: mismatch_phase_4m
 -0.36 deg and mismatch_imbalance_4m -3.70% at 3 sigma (the 20 samples of CI
-read -0.44 deg and -3.93%), mismatch_thd_i_1m and mismatch_thd_q_1m 0.47%
+read -0.44 deg and -3.98%), mismatch_thd_i_1m and mismatch_thd_q_1m 0.47%
 and 0.43% at most, and every amplitude lies inside 120 mV to 200 mV. No
 sample reads a THD over 1% in either range, against 13 samples in the 1 MHz
 range before the amplitude loop's second pole (section 10). The imbalance
-keeps a margin of only 0.3% at 3 sigma, its mean of -0.51% being the
-whole circuit's imbalance at tt (sections 9.4 and 12).
+keeps a margin of only 0.3% at 3 sigma over the 200 samples and 0.02% in
+the 20 of CI, its mean of -0.51% being the whole circuit's imbalance at tt
+(sections 9.4 and 12).
 
 7 Conveyor phase parts, headroom and damping
 --------------------------------------------
@@ -1764,6 +1765,6 @@ Each lever trades the Z- pole or the damping of the loop through X against
 the match. The Z- mirror is bound by the Z- pole at bic, and the half copy,
 which must stay small and fast inside that loop, still carries a third of
 its error into alpha_zn. So 2% at 3 sigma is out of reach with this Z-
-path, and mismatch_imbalance_4m stays at its present margin (-3.93% at 3
+path, and mismatch_imbalance_4m stays at its present margin (-3.98% at 3
 sigma in CI, the 200 samples in section 6). The item stays open in
 signoff/pending (imbalance_z_mirror_area).

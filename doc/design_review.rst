@@ -391,7 +391,7 @@ that carries this table, on the extracted core.
        12). Each loses the Z- pole, conveyor_zout or conveyor_damping, so
        none is kept. 20 pF on the shared bias lines left the imbalance at
        tt near -0.5% (section 11).
-     - mismatch_imbalance_4m -3.93% (CI); -2.93% on an earlier revision (second draw of 20,
+     - mismatch_imbalance_4m -3.98% (CI of this revision); -2.93% on an earlier revision (second draw of 20,
        ``--seed 2``); the 200 samples of ``make mismatch200`` in design
        notes, section 6. Open in signoff/pending (imbalance_z_mirror_area,
        node_imbalance_bias_lines).

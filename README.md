@@ -47,7 +47,7 @@ The ready and clk_i pins come with the sequencer and squarer, which are not buil
 
 ## 3 Results
 
-The extracted column is the spec table of the clean-clone `.ci/run` of 2026-12-25 at commit 2edefa7, the design revision that carries this table (SIGNOFF PASS for melquad_core, SIGNOFF OPEN for melquad with 39 of 44 rows met and the five logic rows open), with the drawn core extracted (Magic, capacitance only) in every bench. The schematic column is `make schematic` of the same day on the same design, every bench on the schematic core with `signoff sim --schematic`. Figures are the range over the three corners (tt, slow_cold, fast_hot) unless a corner is named. Mismatch rows use 20 fixed-seed samples at tt and were run on the extracted core only.
+The extracted column is the spec table of the clean-clone `.ci/run` of 2026-12-26 at commit 4e615a4, the design revision that carries this table (SIGNOFF PASS for melquad_core, SIGNOFF OPEN for melquad with 39 of 44 rows met and the five logic rows open), with the drawn core extracted (Magic, capacitance only) in every bench. The schematic column is `make schematic` of the same day on the same design, every bench on the schematic core with `signoff sim --schematic`. Figures are the range over the three corners (tt, slow_cold, fast_hot) unless a corner is named. Mismatch rows use 20 fixed-seed samples at tt and were run on the extracted core only.
 
 | Row | Limit | Schematic | Extracted | Status (extracted) |
 |---|---|---|---|---|
@@ -55,17 +55,17 @@ The extracted column is the spec table of the clean-clone `.ci/run` of 2026-12-2
 | frequency_4m_typical | 3.8 to 4.2 MHz | 4.214 MHz | 3.991 MHz | met |
 | frequency_1m | 0.7 to 1.4 MHz | 0.843 to 1.327 MHz | 0.797 to 1.24 MHz | met |
 | frequency_4m | 2.8 to 5.6 MHz | 3.41 to 5.35 MHz | 3.25 to 5.03 MHz | met |
-| phase_error_1m | within 3 deg | -0.01 to 0.03 deg | 0.04 to 0.09 deg | met |
+| phase_error_1m | within 3 deg | -0.01 to 0.03 deg | 0.03 to 0.09 deg | met |
 | phase_error_4m | within 3 deg | 0.16 to 0.19 deg | -0.09 to -0.04 deg | met |
 | phase_error_4m_typical (goal) | within 1.5 deg | 0.19 deg | -0.04 deg | met |
 | mismatch_phase_4m | within 3 deg, 3 sigma | not run | -0.44 deg | met |
-| mismatch_imbalance_4m | within 4%, 3 sigma | not run | -3.93% | met, with little margin (signoff/pending) |
+| mismatch_imbalance_4m | within 4%, 3 sigma | not run | -3.98% (-3.70% over 200 samples, `make mismatch200`) | met, with little margin (signoff/pending) |
 | range_ratio | 3.84 to 4.16 | 4.02 to 4.04 | 4.06 to 4.07 | met |
 | thd_1m | 1% | 0.38% (fast_hot) | 0.41% (slow_cold) | met |
-| thd_4m | 1% | 0.33% (slow_cold) | 0.30% (slow_cold) | met |
-| settle_1m, settle_4m | 40 us | 14.7 us, 10.7 us (slow_cold) | 15.0 us, 19.7 us (slow_cold) | met |
+| thd_4m | 1% | 0.32% (slow_cold) | 0.29% (slow_cold) | met |
+| settle_1m, settle_4m | 40 us | 10.1 us, 10.3 us (slow_cold) | 10.6 us (slow_cold), 7.6 us (tt) | met |
 | amplitude_i_1m, amplitude_q_1m | 120 to 200 mV | 144.1 to 148.4 mV | 143.5 to 148.5 mV | met |
-| amplitude_i_4m, amplitude_q_4m | 120 to 200 mV | 144.7 to 147.9 mV | 142.7 to 147.6 mV | met |
+| amplitude_i_4m, amplitude_q_4m | 120 to 200 mV | 144.7 to 147.9 mV | 142.6 to 147.6 mV | met |
 | amplitude_loop_1m, amplitude_loop_4m | 2% | 0.01%, 0.03% | 0.01%, 0.03% | met |
 | power_1m, power_4m | 4 mW at tt | 2.58 mW | 2.58 mW, 2.57 mW | met |
 | conveyor_pole | 115 MHz | 78.4 MHz (slow_cold) | 221.7 MHz (slow_cold) | met |
@@ -75,7 +75,7 @@ The extracted column is the spec table of the clean-clone `.ci/run` of 2026-12-2
 | conveyor_phase_margin | 45 deg | 61.9 deg (fast_hot) | 51.8 deg (fast_hot) | met |
 | cm_rail_phase_margin | 45 deg | 55.9 deg (slow_cold) | 53.4 deg (slow_cold) | met |
 | bias_startup | 2 us | 0.17 us | 0.11 us | met |
-| model_frequency (model against extracted) | within 3% | not run | -0.27% to -0.15% | met |
+| model_frequency (model against extracted) | within 3% | not run | -0.26% to -0.15% | met |
 | phase_noise_4m (stretch, model estimate) | -100 dBc/Hz | not run | -96.0 to -91.4 dBc/Hz | missed, gates nothing (signoff/pending) |
 | mismatch_amplitude_i_1m, _q_1m (project rows) | 120 to 200 mV, every sample | not run | 132.7 to 162.0 mV | met |
 | mismatch_amplitude_i_4m, _q_4m (project rows) | 120 to 200 mV, every sample | not run | 131.6 to 161.1 mV | met |
@@ -86,7 +86,7 @@ The extracted column is the spec table of the clean-clone `.ci/run` of 2026-12-2
 | servo_zout (project row) | 20 MOhm | 35.7 MOhm (fast_hot) | 35.7 MOhm (fast_hot) | met |
 | core_conveyor_pole (core alone, `signoff run signoff/melquad_core.toml`) | 115 MHz | not run | 221.7 MHz (slow_cold) | met |
 
-The model predicts the 4 MHz frequency within 0.3% of the transistors at each corner (3.983 MHz against 3.991 MHz at tt). Its phase error reads -0.27 deg against the transistors' -0.04 deg at tt, and its imbalance -0.89% against -0.56%, both within the model's misses recorded in doc/design_notes.rst, section 9.4.
+The model predicts the 4 MHz frequency within 0.3% of the transistors at each corner (3.983 MHz against 3.991 MHz at tt). Its phase error reads -0.27 deg against the transistors' -0.04 deg at tt, and its imbalance -0.89% against -0.59%, both within the model's misses recorded in doc/design_notes.rst, section 9.4.
 
 The schematic core reads a lower conveyor pole than the extracted one (78.4 MHz against 215 MHz at slow_cold), because the drawn wiring on X and on the unselected bank string adds about 164 fF of X capacitance, whose current the Z mirrors copy as a phase lead (doc/design_notes.rst, section 7.2); the specification sets the pole after extraction. The MIM capacitors are drawn short for the extracted wiring, so the schematic core runs about 5% fast. The model column of the model rows compares the Python model with osc_4m's deck run in the same bench on the same extracted netlist (doc/design_notes.rst, section 9).
 
