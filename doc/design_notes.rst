@@ -325,8 +325,8 @@ neither is an open item.
    * - lvt sense mirrors
      - Plain pfets have no headroom at the slow corner. The imbalance
        budget assumed no lvt devices in mirrors; mismatch_imbalance_4m is
-       met at 3.21% at 3 sigma of 20 samples (extracted), short of the 2%
-       aimed at.
+       met at -3.98% at 3 sigma of the 20 samples of CI and -3.70% over
+       200 (extracted), short of the 2% aimed at (section 12).
    * - Boosted nfet cascodes and a second pfet cascode on each Z output
      - The specification's conveyor has cascoded Z mirrors. Single
        cascodes read 0.50 MOhm at fast_hot, and the nfet side has no
@@ -1033,9 +1033,8 @@ is the smallest mirror of the stage, takes most of it. For 2% at 3 sigma
 the Z copies must come to about 1.7% at 3 sigma, which asks for about four
 times the area in the Z- mirror and its half copy MNSS, at the cost of
 capacitance on bic. The Z- path has room for it (its pole reads 442 MHz
-against 215 MHz for Z+ at slow_cold), but the resize, its layout and its
-mismatch run were not done in this work, so mismatch_imbalance_4m stays at
-3.21% at 3 sigma.
+against 215 MHz for Z+ at slow_cold). The resizes were drawn and run later
+and none holds every row (section 12).
 
 8 Node coupling in the drawn core
 ---------------------------------
@@ -1316,9 +1315,9 @@ build/signoff/model_NAME`` was run at tt, slow_cold and fast_hot on
 2026-12-25 on the core before its nodes were shielded (section 8) and
 before the buffers' bias was filtered (section 11), so the coupling and
 buffer terms below are of that revision; the clean-clone CI run of the
-present revision reads freq_error_pct -0.21%, -0.15% and -0.27%, a model
+present revision reads freq_error_pct -0.21%, -0.15% and -0.26%, a model
 phase error of -0.27 deg against -0.04 deg and a model imbalance of -0.89%
-against -0.56% at tt, and 0.91 fF of coupling. The model
+against -0.59% at tt, and 0.91 fF of coupling. The model
 column is the model fed by that run's block simulations, and the extracted
 column is osc_4m's deck in the same run, both on the extracted core.
 
@@ -1658,6 +1657,14 @@ fast_hot) and 7.6 us, 6.6 us and 7.0 us (4 MHz), against 3.8 us to 19.7 us
 before, and the phase error, imbalance and THD are unchanged (``signoff
 sim`` of osc_1m, osc_4m and range_switch at the three corners). The
 crossings of section 5 were run with this delay.
+
+The delay makes room for the load on the iref line rather than removing it.
+Removing it would need another way to settle each buffer's filter at
+release, and the filter and its switch exist for the crosstalk. That was
+not tried. The timer is not tied to the line, so its margin was read at the
+slowest crossing: in the trace the line settles about 2.8 us after enable
+at sf_cold_high_rc, and bias_start reads a ready delay of 6.5 us there
+(section 5).
 
 The node imbalance through the shared bias lines was tried the same way:
 20 pF of gate capacitance from pb to vdd and from nb to vss at the bias

@@ -16,7 +16,7 @@ XMPIOFF iref en vdd vdd pfet_01v8 W=2 L=0.15 nf=1 ; disabled, iref gate line to 
 XMPEN en_n en vdd vdd pfet_01v8 W=1 L=0.15 nf=1 ; enable inverter
 XMNEN en_n en vss vss nfet_01v8 W=0.5 L=0.15 nf=1 ; enable inverter
 XMPDL ramp pb vdd vdd pfet_01v8 W=1 L=5 nf=1 ; about 0.5 uA into the delay capacitor
-XCDL ramp vss cap_mim_m3_1 W=26 L=26 ; 1.35 pF sets the ready delay with MPDL, about 5 us at tt; the iref line also charges both buffers' gate filters while held, and at sf and -40 C a 3 us delay released the core before it had settled
+XCDL ramp vss cap_mim_m3_1 W=26 L=26 ; 1.35 pF, about 5 us of ready delay at tt; the iref line charges both buffers' gate filters while held and is still settling after 3 us at sf and -40 C
 XMNDL ramp en_n vss vss nfet_01v8 W=1 L=0.15 nf=1 ; delay reset while disabled
 XMPD1 dl1 ramp vdd vdd pfet_01v8 W=0.5 L=2 nf=1 ; long first inverter limits crowbar current on the slow ramp
 XMND1 dl1 ramp vss vss nfet_01v8 W=0.5 L=2 nf=1 ; long first inverter
