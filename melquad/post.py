@@ -14,8 +14,10 @@ import numpy as np
 from melquad.fit import (MeasurementError, coherent_fit, cycle_envelope,
                          envelope_drift, envelope_ripple, peak_ratio,
                          phase_difference, read_wave, settle_time)
+from melquad.ready import clock_lag, ready_after_enable, ready_after_switch
 
 OUTPUTS        = ("out_i", "out_q")
+LOGIC          = ("ready", "clk_i")
 WAVE_FILE      = "wave.txt"
 ANALYSIS_SPAN  = 10e-6
 SETTLE_BAND    = 0.10
@@ -158,20 +160,49 @@ def envelope_error(envelope, final, time):
 # Bench modes
 # -----------------------------------------------------------------------------
 
-def oscillator_figures(time, signals, nominal_mhz, enable_us):
+def oscillator_figures(time, signals, nominal_mhz, enable_us, vdd=None):
     run = analyse(time, signals, nominal_mhz, enable_us)
-    return list(vars(run).items())
+    figures = list(vars(run).items())
+    if vdd is None:
+        return figures
+
+    enable = enable_us * 1e-6
+    ready_us, margin_us = ready_after_enable(time, signals["ready"], vdd, enable,
+                                             run.settle_us * 1e-6)
+    tail = time >= time[-1] - ANALYSIS_SPAN
+    lag = clock_lag(time, signals["out_i"], signals["clk_i"], vdd,
+                    run.freq_mhz * 1e6, float(signals["out_i"][tail].mean()))
+    return figures + [
+        ("ready_us",        ready_us),
+        ("ready_margin_us", margin_us),
+        ("clk_lag_deg",     lag),
+    ]
 
 
-def range_figures(time, signals, switch_us, enable_us):
+def range_figures(time, signals, switch_us, enable_us, vdd=None):
     high = analyse(time, signals, RANGE_HI_MHZ, enable_us, switch_us)
     low = analyse(time, signals, RANGE_LO_MHZ, switch_us)
-    return [
+    figures = [
         ("ratio",                       high.freq_mhz / low.freq_mhz),
         ("freq_hi_mhz",                 high.freq_mhz),
         ("freq_lo_mhz",                 low.freq_mhz),
         ("settle_after_switch_us",      low.settle_us),
         ("error_30us_after_switch_pct", low.error_30us_pct),
+    ]
+    if vdd is None:
+        return figures
+
+    enable, switch = enable_us * 1e-6, switch_us * 1e-6
+    ready_us, margin_us = ready_after_enable(time, signals["ready"], vdd, enable,
+                                             high.settle_us * 1e-6, end=switch)
+    fall_ns, after_us, after_margin_us = ready_after_switch(
+        time, signals["ready"], vdd, switch, low.settle_us * 1e-6)
+    return figures + [
+        ("ready_us",                     ready_us),
+        ("ready_margin_us",              margin_us),
+        ("ready_fall_ns",                fall_ns),
+        ("ready_after_switch_us",        after_us),
+        ("ready_margin_after_switch_us", after_margin_us),
     ]
 
 
@@ -182,6 +213,33 @@ def wave_path(file):
     if not folder:
         raise MeasurementError("SIGNOFF_DIR is not set and no --file was given")
     return Path(folder) / WAVE_FILE
+
+
+def cosim_warnings(wave):
+    """The co-simulator's port-count warning in the run's log beside the wave.
+    ngspice only warns when it loads a module without its ports, and the
+    sequencer's outputs then stay low."""
+    log = Path(wave).parent / "run.log"
+    if not log.exists():
+        return
+    for line in log.read_text(errors="replace").splitlines():
+        if "mismatched XSPICE/co-simulator" in line:
+            raise MeasurementError(f"{log}: {line.strip()}")
+
+
+def supply(text):
+    """The --vdd value, by default the corner's supply that signoff sets."""
+    if text is None:
+        text = os.environ.get("SIGNOFF_VDD")
+        if not text:
+            raise MeasurementError("--logic needs --vdd or SIGNOFF_VDD")
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasurementError(f"supply {text!r} is not a number") from None
+    if not 0 < value < 5:
+        raise MeasurementError(f"supply {text!r} is out of range")
+    return value
 
 
 def positive(text):
@@ -199,11 +257,15 @@ def parse_arguments(argv):
     osc.add_argument("--nominal-mhz", type=positive, required=True)
     osc.add_argument("--enable-us",   type=float, required=True)
     osc.add_argument("--file",        type=Path)
+    osc.add_argument("--logic",       action="store_true")
+    osc.add_argument("--vdd")
 
     switch = modes.add_parser("range", help="4 MHz range, then 1 MHz after the switch")
     switch.add_argument("--switch-us", type=float, required=True)
     switch.add_argument("--enable-us", type=float, required=True)
     switch.add_argument("--file",      type=Path)
+    switch.add_argument("--logic",     action="store_true")
+    switch.add_argument("--vdd")
 
     return parser.parse_args(argv)
 
@@ -211,13 +273,18 @@ def parse_arguments(argv):
 def main(argv=None):
     arguments = parse_arguments(argv)
     try:
-        time, signals = read_wave(wave_path(arguments.file), OUTPUTS)
+        vdd = supply(arguments.vdd) if arguments.logic else None
+        names = OUTPUTS + LOGIC if arguments.logic else OUTPUTS
+        wave = wave_path(arguments.file)
+        if arguments.logic:
+            cosim_warnings(wave)
+        time, signals = read_wave(wave, names)
         if arguments.mode == "osc":
             figures = oscillator_figures(time, signals, arguments.nominal_mhz,
-                                         arguments.enable_us)
+                                         arguments.enable_us, vdd)
         else:
             figures = range_figures(time, signals, arguments.switch_us,
-                                    arguments.enable_us)
+                                    arguments.enable_us, vdd)
         for name, value in figures:
             if not math.isfinite(value):
                 raise MeasurementError(f"{name} is not a finite number")
