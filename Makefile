@@ -13,9 +13,14 @@ PYTHON   ?= python3
 JOBS     ?= $(shell nproc)
 CROSSING := ff_lowsupply,ss_cold_low_rc,ff_high_rc,ss_hot,fs_hot_low_rc,sf_cold_high_rc
 MODEL    ?= build/signoff/model_tt/spec/model/tt/parameters.json
+RUN      ?= build/signoff/melquad
+CROSSINGS ?= build/signoff/crossings
+MISMATCH ?= build/signoff/mismatch200
+VENV     := build/venv
+PLOT_PIP := numpy==2.4.6 matplotlib==3.11.2
 BENCHES  := osc_1m osc_4m range_switch ccii_port ccii_ring ccii_loop cm_rail_loop bias_start zservo_port
 
-.PHONY: all schematics netlists layout picture bench tests signoff signoff-core check ci crossings mismatch200 schematic sensitivities clean
+.PHONY: all schematics netlists layout picture plots bench tests signoff signoff-core check ci crossings mismatch200 schematic sensitivities clean
 
 all: netlists
 
@@ -58,6 +63,18 @@ build/melquad_core.mag: layout/melquad_core.tcl
 picture: layout
 	signoff extract $(CORE) melquad_core
 	$(PYTHON_EXE) layout/picture.py build/extracted/melquad_core.gds doc/melquad_core.png
+
+# -----------------------------------------------------------------------------
+# Datasheet plots
+# -----------------------------------------------------------------------------
+
+# matplotlib goes into the venv that .ci/run makes, with the same NumPy pin,
+# because the machine has no matplotlib of its own.
+plots:
+	test -x $(VENV)/bin/python || /usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check $(PLOT_PIP)
+	$(VENV)/bin/python -m melquad.plots --run $(RUN) --crossings $(CROSSINGS) \
+	    --mismatch $(MISMATCH) --out doc
 
 # -----------------------------------------------------------------------------
 # Simulation and tests
