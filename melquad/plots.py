@@ -371,11 +371,11 @@ def draw_corners(run, crossings, path):
 
     panels[0].set_ylabel("Quadrature phase error (deg)")
     panels[0].set_title(f"Phase error, limits {' and '.join(f'{b:g}' for b in phase_limits)} deg")
-    panels[0].legend(loc="upper right", ncols=2)
+    panels[0].legend(loc="upper right", bbox_to_anchor=(1, 0.87), ncols=2)
     panels[1].set_ylabel("Final amplitude, peak (mV)")
     panels[1].set_title(f"Amplitude, limits "
                         f"{' and '.join(f'{b:g}' for b in amplitude_limits)} mV")
-    panels[1].legend(loc="upper right", ncols=2, fontsize=6)
+    panels[1].legend(loc="upper right", bbox_to_anchor=(1, 0.87), ncols=2, fontsize=6)
     caption(figure, f"Runs {Path(run).resolve().name} (CI corners, filled) and "
                     f"{Path(crossings).resolve().name} (open): osc_1m and osc_4m, {core}")
     return save(figure, path)
