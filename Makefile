@@ -15,7 +15,7 @@ CROSSING := ff_lowsupply,ss_cold_low_rc,ff_high_rc,ss_hot,fs_hot_low_rc,sf_cold_
 MODEL    ?= build/signoff/model_tt/spec/model/tt/parameters.json
 BENCHES  := osc_1m osc_4m range_switch ccii_port ccii_ring ccii_loop cm_rail_loop bias_start zservo_port
 
-.PHONY: all schematics netlists layout picture bench tests signoff signoff-core check ci crossings mismatch200 schematic sensitivities clean
+.PHONY: all schematics netlists layout picture bench tests logic-bench logic-flow signoff signoff-core check ci crossings mismatch200 schematic sensitivities clean
 
 all: netlists
 
@@ -68,6 +68,20 @@ bench: netlists layout
 
 tests:
 	$(PYTHON) -m pytest -q tests
+
+# -----------------------------------------------------------------------------
+# Sequencer logic
+# -----------------------------------------------------------------------------
+
+logic-bench:
+	bash logic/bench.sh
+
+logic-flow:
+	bash flow/run.sh
+
+# -----------------------------------------------------------------------------
+# Sign-off
+# -----------------------------------------------------------------------------
 
 # Prints the open items first, so the verdict is the last line of the log.
 signoff: netlists layout
