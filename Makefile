@@ -20,7 +20,7 @@ VENV     := build/venv
 PLOT_PIP := numpy==2.4.6 matplotlib==3.11.2
 BENCHES  := osc_1m osc_4m range_switch ccii_port ccii_ring ccii_loop cm_rail_loop bias_start zservo_port
 
-.PHONY: all schematics netlists layout picture plots bench tests signoff signoff-core check ci crossings mismatch200 schematic sensitivities clean
+.PHONY: all schematics netlists layout picture plots bench tests logic-bench logic-flow signoff signoff-core check ci crossings mismatch200 schematic sensitivities clean
 
 all: netlists
 
@@ -85,6 +85,20 @@ bench: netlists layout
 
 tests:
 	$(PYTHON) -m pytest -q tests
+
+# -----------------------------------------------------------------------------
+# Sequencer logic
+# -----------------------------------------------------------------------------
+
+logic-bench:
+	bash logic/bench.sh
+
+logic-flow:
+	bash flow/run.sh
+
+# -----------------------------------------------------------------------------
+# Sign-off
+# -----------------------------------------------------------------------------
 
 # Prints the open items first, so the verdict is the last line of the log.
 signoff: netlists layout
