@@ -33,7 +33,7 @@ schematics: $(CELLS:%=cells/%.sch)
 cells/%.sch: cells/src/%.cir cells/gen_sch.py
 	$(PYTHON) cells/gen_sch.py $*
 
-netlists: $(CELLS:%=build/%.spice) build/melquad_core.spice
+netlists: $(CELLS:%=build/%.spice) build/melquad_core.spice build/sequencer.vvp
 
 build/%.spice: cells/%.sch
 	@mkdir -p build $(HOME)/.xschem
@@ -44,6 +44,11 @@ build/%.spice: cells/%.sch
 
 build/melquad_core.spice: build/ccii.spice build/rcbank.spice spice/melquad_core.spice
 	cat $^ > $@
+
+# The whole-circuit benches run the sequencer's RTL through d_cosim.
+build/sequencer.vvp: rtl/sequencer.sv
+	@mkdir -p build
+	iverilog -g2012 -Wall -s sequencer -o $@ $<
 
 # -----------------------------------------------------------------------------
 # Core layout

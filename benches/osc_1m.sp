@@ -17,7 +17,7 @@ Cref    iref     0   1p
 Vref    vref_src 0   0.6
 Rvref   vref_src vref 10k
 
-xdut en range_hi iref vref out_i out_q vdd 0 melquad
+xdut en range_hi iref vref out_i out_q clk_i ready vdd 0 melquad
 
 * output loads
 Cli out_i 0 2p
@@ -26,12 +26,14 @@ Rli aci 0 5k
 Clq out_q 0 2p
 Ccq out_q acq 1n
 Rlq acq 0 5k
+Clk clk_i 0 20f
+Crd ready 0 20f
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save out_i out_q vdd vdd#branch xdut.node_i xdut.node_q xdut.vcm xdut.ctrl
+save out_i out_q clk_i ready vdd vdd#branch xdut.node_i xdut.node_q xdut.vcm xdut.ctrl
 tran 10n 90u 0 10n
 meas tran supply_a avg i(vdd) from=80u to=90u
 meas tran node_i_avg avg v(xdut.node_i) from=80u to=90u
@@ -44,7 +46,7 @@ print node_i_offset_mv node_q_offset_mv
 let supply_ma = -1000 * supply_a
 let power_mw  = supply_ma * v(vdd)[0]
 print supply_ma power_mw
-wrdata wave.txt v(out_i) v(out_q)
+wrdata wave.txt v(out_i) v(out_q) v(ready) v(clk_i)
 .endc
 
 .end

@@ -8,8 +8,8 @@
 // starts undriven. One device is released in each range.
 module reset_tb;
 
-    localparam int unsigned CYCLES_LO = 24;
-    localparam int unsigned CYCLES_HI = 96;
+    localparam int unsigned CYCLES_LO = 20;
+    localparam int unsigned CYCLES_HI = 80;
     localparam real         PERIOD    = 400.0;
     localparam int unsigned RUN       = 2 * CYCLES_HI;
 

@@ -10,7 +10,7 @@
 // the en rise and the last range change. An edge in the same time step as
 // that event may or may not be seen by the logic, so it widens the window by
 // one on the early side.
-module sequencer_model #(parameter int unsigned CYCLES_LO = 24, CYCLES_HI = 96,
+module sequencer_model #(parameter int unsigned CYCLES_LO = 20, CYCLES_HI = 80,
                          parameter int unsigned SYNC_MIN  = 2,  SYNC_MAX  = 4)
     (input logic clk, input logic en, input logic range_hi,
      output logic ready_allowed, output logic ready_required);

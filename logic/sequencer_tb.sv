@@ -10,8 +10,8 @@ module sequencer_tb;
     // Settings
     // =========================================================================
 
-    localparam int unsigned CYCLES_LO  = 24;
-    localparam int unsigned CYCLES_HI  = 96;
+    localparam int unsigned CYCLES_LO  = 20;
+    localparam int unsigned CYCLES_HI  = 80;
     localparam int unsigned SYNC_MIN   = 2;
     localparam int unsigned SYNC_MAX   = 4;
     localparam int unsigned EPISODES   = 2000;

@@ -32,7 +32,7 @@ class SimulationError(Exception):
 def compose(deck, header, netlist, parameters=None, top_level=False):
     """Deck text with the corner's header and the bench's netlist after its
     title line. The oscillator bench's own include of the top level is
-    replaced by its full path, since the run folder is not the project's."""
+    replaced by its text, since the run folder is not the project's."""
     lines = Path(deck).read_text().splitlines()
     body = []
     for line in lines[1:]:
@@ -44,10 +44,16 @@ def compose(deck, header, netlist, parameters=None, top_level=False):
         body.append(line)
     head = [lines[0], f".include {header}", f".include {netlist}"]
     if top_level:
-        head.append(f".include {TOP_LEVEL}")
+        head += top_level_lines()
     for name, value in (parameters or {}).items():
         head.append(f".param {name}={value:.9g}")
     return "\n".join(head + body) + "\n"
+
+
+def top_level_lines():
+    """The top level, with the project's root in place of $ROOT, which sign-off
+    fills in for its own decks (the sequencer's compiled RTL)."""
+    return TOP_LEVEL.read_text().replace("$ROOT", str(ROOT)).splitlines()
 
 
 @dataclass

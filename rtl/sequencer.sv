@@ -4,16 +4,16 @@
 
 `timescale 1ns/1ps
 
-// Both counts give 24 us at the nominal frequency. The slowest amplitude
+// Both counts give 20 us at the nominal frequency. The slowest amplitude
 // settling seen is 10.6 us from enable at the corners and crossings, and
 // 16.2 us in the 200-sample mismatch run at tt (1 MHz range). The clock
-// starts a few us after enable, once the tone has grown. At the fastest
-// corner (1.28 times nominal) the count is 18.8 us, and at the slowest
-// (0.81 times) 29.6 us, which keeps ready inside the 40 us start-up limit.
-// The synchronisers add two edges after enable in the 1 MHz range (2.5 us at
-// the slowest corner), and four after enable in the 4 MHz range or after a
-// range change.
-module sequencer #(parameter int unsigned CYCLES_LO = 24, CYCLES_HI = 96)
+// starts 4 us to 6 us after enable, once the tone has grown past the
+// squarer's hysteresis. The count is 15.6 us at the fastest corner (1.28
+// times nominal) and 24.7 us at the slowest (0.81 times). The synchronisers
+// add two edges after enable in the 1 MHz range, and four after enable in
+// the 4 MHz range or after a range change, so ready comes near 33 us after
+// enable at worst, inside the 40 us start-up time.
+module sequencer #(parameter int unsigned CYCLES_LO = 20, CYCLES_HI = 80)
     (input logic clk, input logic en, input logic range_hi, output logic ready);
 
     localparam int unsigned LONGEST = CYCLES_LO > CYCLES_HI ? CYCLES_LO : CYCLES_HI;

@@ -243,12 +243,14 @@ def test_schematic_core_without_wiring_fails():
         characterise.wiring(CASES / "schematic_core.spice")
 
 
-def test_oscillator_deck_takes_the_top_level_by_full_path(tmp_path):
+def test_oscillator_deck_takes_the_top_level_text_with_the_root(tmp_path):
     text = characterise.compose(characterise.OSCILLATOR, "header.spice", "cells.spice",
                                 top_level=True)
     lines = text.splitlines()
-    assert lines[1:4] == [".include header.spice", ".include cells.spice",
-                          f".include {characterise.TOP_LEVEL}"]
+    assert lines[1:3] == [".include header.spice", ".include cells.spice"]
+    assert ".subckt melquad" in text
+    assert "$ROOT" not in text
+    assert f"{characterise.ROOT}/build/sequencer.vvp" in text
     assert characterise.TOP_INCLUDE not in lines
 
 
