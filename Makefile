@@ -2,7 +2,7 @@
 # Makefile        Melquad netlists, benches, tests and CI
 # =============================================================================
 
-CELLS    := ccii rcbank loss_gm rectifier agc_ota bias cm_rail buffer zservo
+CELLS    := ccii rcbank loss_gm rectifier agc_ota bias cm_rail buffer zservo squarer
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG   := signoff/melquad.toml
 CORE     := signoff/melquad_core.toml
@@ -13,7 +13,7 @@ PYTHON   ?= python3
 JOBS     ?= $(shell nproc)
 CROSSING := ff_lowsupply,ss_cold_low_rc,ff_high_rc,ss_hot,fs_hot_low_rc,sf_cold_high_rc
 MODEL    ?= build/signoff/model_tt/spec/model/tt/parameters.json
-BENCHES  := osc_1m osc_4m range_switch ccii_port ccii_ring ccii_loop cm_rail_loop bias_start zservo_port
+BENCHES  := osc_1m osc_4m range_switch ccii_port ccii_ring ccii_loop cm_rail_loop bias_start zservo_port squarer
 
 .PHONY: all schematics netlists layout picture bench tests signoff signoff-core check ci crossings mismatch200 schematic sensitivities clean
 

@@ -4,7 +4,7 @@
 * from Z-, which gives the loop its one inversion. The spare Z outputs return
 * to the rail so that both conveyors carry the same load.
 
-.subckt melquad en range_hi iref vref out_i out_q vdd vss
+.subckt melquad en range_hi iref vref out_i out_q clk_i vdd vss
 
 * bias, rail
 xbias en iref pb nb ready ready_n vdd vss bias
@@ -33,5 +33,8 @@ xservo_q vcm node_q node_i vcm ready_n ready iref vdd vss zservo
 * outputs
 xbuf_i node_i out_i iref ready_n vdd vss buffer
 xbuf_q node_q out_q iref ready_n vdd vss buffer
+
+* clock in phase with I
+xsquarer out_i clk_i iref ready_n vdd vss squarer
 
 .ends melquad

@@ -2,7 +2,7 @@
 
 Melquad is a transistor-level quadrature sine source on SKY130. It gives I and Q tones at 1 MHz or 4 MHz, selected by a pin, for the calibration of I/Q imbalance in a low-IF receiver. It is a two-CCII quadrature oscillator: two lossless integrators in a loop with one inversion, each a conveyor driving a switched resistor bank and integrating its Z current on a MIM capacitor. A signed loss transconductance, applied equally on node I and node Q, sets the amplitude. Because the loss leads both nodes by the same angle, the conveyors' common excess phase cancels and only the difference between the two stages appears as quadrature error.
 
-Every analog block is transistors. The core (both conveyors, both resistor banks and both integrating capacitors) is drawn in Magic as one common-centroid leaf with node I and node Q shielded from each other, and every bench of the whole circuit simulates its extracted netlist. A Python model (model/) predicts the frequency, phase error and imbalance of the 4 MHz range from block simulations of the extracted core at each corner, and estimates its phase noise. Every binding transistor, extracted and model row of the specification is met at the three corners of CI; the stretch phase-noise row is not. The open items, among them the conveyor at three crossing corners and the stretch phase-noise row, are listed in signoff/pending. The squarer, the sequencer and the datasheet are still to come.
+Every analog block is transistors. The core (both conveyors, both resistor banks and both integrating capacitors) is drawn in Magic as one common-centroid leaf with node I and node Q shielded from each other, and every bench of the whole circuit simulates its extracted netlist. A Python model (model/) predicts the frequency, phase error and imbalance of the 4 MHz range from block simulations of the extracted core at each corner, and estimates its phase noise. Every binding transistor, extracted and model row of the specification is met at the three corners of CI; the stretch phase-noise row is not. The open items, among them the conveyor at three crossing corners and the stretch phase-noise row, are listed in signoff/pending. The sequencer and the datasheet are still to come.
 
 ## 1 Block diagram
 
@@ -24,6 +24,7 @@ The signal path runs through the two conveyor stages and back, as the following 
 
    node_i, node_q --> zservo I, Q (offset servo, each trims the other node's current)
    out_i, out_q --> rectifier I, Q --> agc_ota (filter with a second pole, preset, start gear) --> ctrl --> loss_gm I and Q
+   out_i --> squarer (comparator with hysteresis against the low-passed out_i) --> clk_i
    range_hi --> rcbank (R1, R2), agc_ota preset, loss_gm fixed loss (4 MHz range)
    en, iref --> bias (beta multiplier, bias-ready delay); iref --> each buffer's own bias diode
    vref --> cm_rail (servoed flipped-voltage follower) --> vcm, 0.6 V
@@ -42,8 +43,9 @@ The IP has the following pins.
 | iref | input | 10 uA sunk by the bench |
 | vref | input | 0.6 V, gate load only |
 | out_i, out_q | output | Buffered I and Q, for 2 pF and 5 kOhm through 1 nF |
+| clk_i | output | Square wave in phase with I, vss to vdd |
 
-The ready and clk_i pins come with the sequencer and squarer, which are not built yet.
+The ready pin comes with the sequencer, which is not built yet.
 
 ## 3 Results
 
