@@ -2,7 +2,7 @@
 # Makefile        Melquad netlists, benches, tests and CI
 # =============================================================================
 
-CELLS    := ccii rcbank loss_gm rectifier agc_ota bias cm_rail buffer zservo
+CELLS    := ccii rcbank loss_gm rectifier agc_ota bias cm_rail buffer zservo squarer
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG   := signoff/melquad.toml
 CORE     := signoff/melquad_core.toml
@@ -18,7 +18,7 @@ CROSSINGS ?= build/signoff/crossings
 MISMATCH ?= build/signoff/mismatch200
 VENV     := build/venv
 PLOT_PIP := numpy==2.4.6 matplotlib==3.11.2
-BENCHES  := osc_1m osc_4m range_switch ccii_port ccii_ring ccii_loop cm_rail_loop bias_start zservo_port
+BENCHES  := osc_1m osc_4m range_switch ccii_port ccii_ring ccii_loop cm_rail_loop bias_start zservo_port squarer
 
 .PHONY: all schematics netlists layout picture plots bench tests logic-bench logic-flow signoff signoff-core check ci crossings mismatch200 schematic sensitivities clean
 
