@@ -55,7 +55,4 @@ aseq_out [ready_d] [ready] seq_out
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"]
 .model seq_out   dac_bridge(out_low=0 out_high={vdd} t_rise=2n t_fall=2n)
 
-* clock in phase with I
-xsquarer out_i clk_i iref ready_n vdd vss squarer
-
 .ends melquad
