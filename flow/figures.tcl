@@ -58,12 +58,19 @@ if { ![string is integer -strict $antenna] } { fail "check_antennas gave '$anten
 # -----------------------------------------------------------------------------
 
 set cells 0
+set area  0
+set dbu   [[ord::get_db_tech] getDbUnitsPerMicron]
 foreach instance [[ord::get_db_block] getInsts] {
-    if { [[$instance getMaster] getType] eq "CORE" } { incr cells }
+    set master [$instance getMaster]
+    if { [$master getType] eq "CORE" } {
+        incr cells
+        set area [expr {$area + double([$master getWidth]) * [$master getHeight] / $dbu / $dbu}]
+    }
 }
 if { $cells == 0 } { fail "no standard cells in 6_final.odb" }
 
 puts "cell_count = $cells"
+puts "cell_area_um2 = [format %.1f $area]"
 puts "route_violations = $route"
 puts "antenna_violations = $antenna"
 puts "setup_slack_ns = $setup"

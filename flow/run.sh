@@ -52,5 +52,5 @@ if ! WORK=$work RESULTS=$results LOGS=$work/logs/sky130hd/sequencer/base \
     echo "logic flow: the figures could not be read" >&2
     exit 1
 fi
-grep -E '^[a-z_]+ = ' figures.log
+grep -E '^[a-z0-9_]+ = ' figures.log
 echo "flow wall time: $(( $(date +%s) - start )) s" >&2
