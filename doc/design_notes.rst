@@ -310,8 +310,8 @@ outside the project's benches at the three corners and Y = 0.4 V, 0.6 V and
 3 Deviations from the plan
 --------------------------
 
-The circuit departs from the plan in two places, and from the
-specification's circuit in neither. The specification names lvt devices
+The circuit departs from the plan in four places, and from the
+specification's circuit in none. The specification names lvt devices
 for the follower's input pair and says nothing of the mirrors, and the
 regulated cascodes still give the cascoded Z outputs that it names, so
 neither is an open item.
@@ -325,13 +325,21 @@ neither is an open item.
    * - lvt sense mirrors
      - Plain pfets have no headroom at the slow corner. The imbalance
        budget assumed no lvt devices in mirrors; mismatch_imbalance_4m is
-       met at -3.98% at 3 sigma of the 20 samples of CI and -3.70% over
+       met at -3.99% at 3 sigma of the 20 samples of CI and -3.70% over
        200 (extracted), short of the 2% aimed at (section 12).
    * - Boosted nfet cascodes and a second pfet cascode on each Z output
      - The specification's conveyor has cascoded Z mirrors. Single
        cascodes read 0.50 MOhm at fast_hot, and the nfet side has no
        headroom for a second device at Z = 0.4 V, so its cascodes are
        regulated. The boosters draw 96 uA in all.
+   * - A second squarer, on out_q
+     - The squarer's load on out_i alone moved the imbalance by 0.04%
+       (section 13.1). The two squarers draw 45 uA, where the plan gave
+       30 uA to the squarer and the logic together. Power at tt stays
+       near 2.6 mW against 4 mW.
+   * - The sequencer's reset input is en, active high
+     - The plan's block table names it en_n. The RTL is reset while en is
+       low, as the pin table asks, so the name follows the pin.
 
 The X stage is now push-pull, as the specification asks; the class-A
 follower of the first circuit is gone.
@@ -1470,6 +1478,20 @@ current into each node (every block on the node) reads within 0.7 dB
 (phase_noise_nodes_dbc). Meeting the row needs up to 2.8 times the product
 of capacitance and amplitude, or quieter mirrors.
 
+The levers were weighed with the model's own relation, S / (4 C^2 V^2
+domega^2), on the parameters of the model bench of CI, and none was built.
+The amplitude can rise only to the specification's 200 mV, 1.38 times the
+present 145 mV, which gains 2.8 dB. Twice the capacitance needs half the
+resistance for the same frequency, and so twice the conveyors' current to
+keep Rx a small part of R. The Z noise current then doubles, so the net gain
+is 3 dB, and the conveyors' 1 mA becomes 2 mA, which puts the power at tt
+near 4.4 mW, over the 4 mW limit. Both together would give 5.8 dB, which
+still leaves fast_hot near -97 dBc/Hz. Degenerating the Z mirrors would lower their noise
+current, but the Z outputs have no headroom left at slow_cold for a
+resistor under each mirror (section 7.4). The stretch row is therefore out
+of reach within the specification's amplitude and power, as far as this
+estimate goes, and it stays open. It gates nothing.
+
 9.6 Sensitivities
 ~~~~~~~~~~~~~~~~~
 
@@ -1552,7 +1574,7 @@ The project rows mismatch_thd_i_1m and mismatch_thd_q_1m hold every
 sample of the 1 MHz range at 1%.
 
 11 Buffer crosstalk and the cold start
--------------------------------------
+--------------------------------------
 
 With the node coupling removed (section 8), the 4 MHz phase error at tt rose
 from 0.36 deg to 0.72 deg (``signoff sim`` of osc_4m at tt, extracted). The
@@ -1672,7 +1694,10 @@ cell moved the imbalance at tt from -0.56% to -0.53% (4 MHz) and from
 -0.59% to -0.64% (1 MHz), and slowed the 4 MHz settling from 6.35 us to
 7.44 us (``signoff sim`` of osc_4m and osc_1m at tt, extracted). It is not
 kept, and the whole-circuit imbalance at tt is not set by the bias lines
-alone.
+alone. Its path is still not found. Because no row misses by it (the
+imbalance at tt is near -0.6% against 4%, and mismatch_imbalance_4m is met
+with it included), it is kept here as a known systematic part rather than
+as an open item.
 
 12 Matching of the Z- path
 --------------------------
@@ -1772,6 +1797,151 @@ Each lever trades the Z- pole or the damping of the loop through X against
 the match. The Z- mirror is bound by the Z- pole at bic, and the half copy,
 which must stay small and fast inside that loop, still carries a third of
 its error into alpha_zn. So 2% at 3 sigma is out of reach with this Z-
-path, and mismatch_imbalance_4m stays at its present margin (-3.98% at 3
+path, and mismatch_imbalance_4m stays at its present margin (-3.99% at 3
 sigma in CI, the 200 samples in section 6). The item stays open in
 signoff/pending (imbalance_z_mirror_area).
+
+13 Squarer and sequencer
+------------------------
+
+13.1 Squarer
+~~~~~~~~~~~~
+
+The squarer compares out_i with its own mean. An nfet pair (W = 10 um,
+L = 1 um) takes out_i on one gate and, on the other, out_i low-passed by
+1 MOhm of res_high_po and 2 pF of MIM at 80 kHz. A pfet switch shorts the
+resistor while the core is held, so the reference starts at the output's
+DC level and needs no settling at release. The pair's tail is about 11 uA
+from the iref line. Hysteresis comes from 0.5 uA, a twentieth of the tail,
+switched by clk and its complement onto one diode load or the other, so it
+is a fixed fraction of the overdrive and tracks the tail over corners. A
+1.5 times mirror and two inverters drive clk to the rails. While held, the
+bias is cut and clk is pulled low.
+
+The squarer's own bench drives it through the bias and buffer cells with a
+sine on a node at 0.6 V and the specification's output load. The figures
+below are ``signoff sim signoff/melquad.toml squarer`` at each corner
+(schematic leaf, every figure at 150 mV peak unless named).
+
+.. list-table:: Squarer bench at the corners of CI
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - clk_i delay after out_i's rising mean crossing, 4 MHz
+     - 6.94 ns
+     - 6.39 ns
+     - 7.63 ns
+   * - Delay, 1 MHz
+     - 1.28 ns
+     - 1.75 ns
+     - 0.78 ns
+   * - Hysteresis at out_i
+     - 9.47 mV
+     - 9.06 mV
+     - 10.25 mV
+   * - Duty cycle, 4 MHz
+     - 50.6%
+     - 50.9%
+     - 50.4%
+   * - Smallest tone that toggles it, 4 MHz
+     - 7.9 mV
+     - 8.1 mV
+     - 7.5 mV
+   * - Supply current, running at 4 MHz
+     - 22.3 uA
+     - 22.2 uA
+     - 22.8 uA
+
+The load on out_i is about 70 fF of gate, wire and resistor end, and the
+1 MOhm path to the reference. Loaded this way out_i alone, the squarer
+moved the imbalance of osc_4m at tt from -0.59% to -0.63% (``signoff sim``,
+extracted core), which would have taken mismatch_imbalance_4m, met by
+0.02% at 3 sigma, past its limit. A second squarer on out_q, with its clock
+left unconnected, now loads and kicks out_q the same way. It costs another
+22 uA (section 3).
+
+13.2 Sequencer
+~~~~~~~~~~~~~~
+
+The sequencer (rtl/sequencer.sv) counts clk_i edges from enable and from
+each change of range_hi: 20 in the 1 MHz range and 80 in the 4 MHz range,
+20 us at the nominal frequencies. The reason for the count is kept beside
+its parameters. It is reset while en is low, and range_hi is brought into
+the clk_i domain by two flip-flops. ready falls straight from the pin when
+range_hi differs from its synchronised copy, since the tone can pause while
+the amplitude loop restarts and a clocked clear would leave ready standing
+over a dead output. Because ready is counted on clk_i, it never rises while
+the oscillator is not running.
+
+The whole-circuit benches run the RTL itself through ngspice's d_cosim
+with Icarus, clocked by the transistor squarer, and melquad.post prints the
+time at which ready rises and its margin over the amplitude's settling.
+The self-checking testbench (logic/) drives the RTL and a behavioural
+model written from the function above, and the reset test starts every
+register unknown. The flow script (flow/run.sh) takes the RTL through the
+stock OpenROAD flow for sky130hd and times the routed block at the slow
+(ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners, each
+alone, with a 5% derate. Its figures are in README.md and the datasheet.
+
+13.3 Failures met
+~~~~~~~~~~~~~~~~~
+
+.. list-table:: Failures met while adding the squarer and sequencer
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - ready rose 17.4 us after enable in osc_4m at tt, after 50 clock
+       edges where the count and the synchronisers need 100 (``signoff
+       sim``, extracted core, counts of 96 at the time).
+     - The input bridge had two thresholds (0.6 V and 1.1 V), and between
+       them it gives an unknown level. A clock edge then reached the RTL
+       as 0 to x and x to 1, which are two rising edges, so each was
+       counted twice.
+     - One threshold at 0.9 V. ready now rises 25.4 us after enable at tt
+       with counts of 80 (tt, 4 MHz, section 13.2).
+   * - The first counts, 24 and 96 cycles, gave ready 29.4 us after enable
+       at tt in the 4 MHz range (``signoff sim``, extracted core).
+     - The clock starts 5 us after enable and the synchronisers add four
+       edges, so the slowest corner (0.81 times the frequency) would have
+       left ready near 37 us, with little room under the 40 us in which
+       the amplitude must settle.
+     - Counts of 20 and 80. The 200-sample run's slowest settling, 16.2 us
+       at tt in the 1 MHz range, is 9.7 us ahead of ready there (25.9 us,
+       osc_1m at tt).
+   * - The first squarer had a cross-coupled load for its hysteresis, which
+       read 6.9 mV to 17.6 mV over the corners and 2.4 mV to 8.9 mV over
+       six mismatch samples at tt (squarer bench, schematic).
+     - The load on the off side rises near vdd, so the cross-coupled device
+       enters triode and the ratio that sets the hysteresis drifts.
+     - A switched 0.5 uA, a twentieth of the tail, on one diode load or the
+       other: 9.1 mV to 10.2 mV over the corners and 9.4 mV to 9.8 mV over
+       eight mismatch samples.
+   * - The reference started 97 mV under out_i at release, and the first
+       clock edges came late (squarer bench, tt).
+     - The switch across the filter's resistor was a pfet_01v8 with its
+       body at vdd. With out_i near 1.05 V its threshold, raised by the
+       body effect, left it off.
+     - An lvt pfet in its own well, tied to the input.
+   * - The squarer's delay was 36 ns at 4 MHz (squarer bench, tt).
+     - Pfet loads and mirrors at L = 2 um put about 300 fF on the latch
+       nodes.
+     - Diodes at L = 1 um, a lighter output node (the first inverter at
+       L = 0.35 um, a smaller nfet mirror) and a tail near 11 uA: 6.9 ns.
+   * - The squarer's tail drew 32 uA where 20 uA was sized.
+     - A W = 1 um bias diode was mirrored into a W = 8 um tail, and narrow
+       devices do not scale with width.
+     - The tail is made of fingers of the diode's own width.
+
+While the squarer was tried out in a copy of the top level without it,
+clk_i was left with only 20 fF on it, and ngspice's operating point failed
+to converge. The transient then started from a different state, and osc_4m
+at tt settled in 23 us instead of 7.6 us. In the top level every output,
+clk_q too, has a driver, and the settle rows at each corner cover the start
+as it is.

@@ -391,7 +391,85 @@ that carries this table, on the extracted core.
        12). Each loses the Z- pole, conveyor_zout or conveyor_damping, so
        none is kept. 20 pF on the shared bias lines left the imbalance at
        tt near -0.5% (section 11).
-     - mismatch_imbalance_4m -3.98% (CI of this revision); -2.93% on an earlier revision (second draw of 20,
+     - mismatch_imbalance_4m -3.99% (CI of the revision that carries this table; -3.98% before the squarers); -2.93% on an earlier revision (second draw of 20,
        ``--seed 2``); the 200 samples of ``make mismatch200`` in design
-       notes, section 6. Open in signoff/pending (imbalance_z_mirror_area,
-       node_imbalance_bias_lines).
+       notes, section 6. Open in signoff/pending (imbalance_z_mirror_area);
+       the systematic part through the bias lines is kept in the design
+       notes, section 11, since no row misses by it.
+
+The review of the third step, the squarer and the sequencer, was made on the
+plan and the specification before they were built, with the extracted core's
+start-up records at hand, and the whole circuit was read again once they
+were in. It found the following faults. "CI" is the clean-clone run of the
+revision that carries this table, on the extracted core.
+
+.. list-table:: Review of the squarer and sequencer
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its result
+   * - R31
+     - ready is a count of clk_i cycles, so its time scales with the
+       frequency. A count sized at the nominal frequency for the 10.6 us
+       settling of the corners is 22% shorter at the fastest corner, and
+       the 200-sample run settles as late as 16.2 us at tt in the 1 MHz
+       range.
+     - serious
+     - Counts of 20 and 80 cycles, 20 us at nominal, and the clock only
+       starts once the tone has passed the squarer's hysteresis. ready's
+       margin over the settling is a row at every corner and on every
+       mismatch sample, and its time from enable is held under 40 us.
+     - ready_margin_1m, ready_margin_4m, mismatch_ready_margin_1m,
+       mismatch_ready_margin_4m, ready_time_1m, ready_time_4m (CI):
+       ready follows the settling by 12.8 us at least (fast_hot), and by 15.8 us on the worst sample; it rises 19.8 us to 32.3 us after enable (slow_cold the latest).
+   * - R32
+     - A change from 4 MHz to 1 MHz while running presets the loop and
+       the tone falls (R4), so clk_i can pause. A ready cleared at the next
+       clock edge would stand over a dead output for as long as the pause.
+     - serious
+     - ready falls straight from the pin while range_hi differs from its
+       synchronised copy, and the count restarts in the new range.
+     - ready_clear and ready_margin_after_switch (range_switch, CI):
+       ready falls 4.2 ns after range_hi, and rises again 19.0 us or more after the new range has settled.. logic_bench checks ready 1 ns after every range change:
+       0 failures in 181926 checks, 3893 of them just after a range change.
+   * - R33
+     - A range_hi pulse shorter than two clock periods never reaches the
+       second synchroniser stage, but the edge detector in agc_ota still
+       restarts the start gear on it, so the count would not restart while
+       the amplitude does.
+     - minor
+     - The restart compares the pin with the synchronised copy without a
+       clock, so any difference, however short, clears the count.
+     - logic_bench drives range pulses at random times, on clock edges and
+       shorter than a count, against the model (CI).
+   * - R34
+     - en falls while the core is held or the tone has died, when clk_i
+       does not run. A reset taken on the clock would leave ready high.
+     - serious
+     - Reset while en is low without a clock, and released through two
+       flip-flops on clk_i.
+     - logic_reset (unknown outputs after reset, every register starting
+       unknown) and logic_bench's enable pulses shorter than a count (CI):
+       0 unknown outputs in 421 checks, and 0 failures over 4001 enable checks.
+   * - R35
+     - A comparator against the low-passed output starts with its
+       reference at zero when the core is released, and 1 MOhm with 2 pF
+       takes near 10 us to reach the mean, so clk_i would stick high or
+       miss cycles and delay ready.
+     - minor
+     - A switch across the filter's resistor while the core is held, so the
+       reference starts at the output's DC level.
+     - squarer bench (delay, duty cycle and hysteresis after release) and
+       ready_time rows (CI): delay 6.4 ns to 7.6 ns and duty cycle 50.4% to 50.9% at the three corners, and ready within 32.3 us at every corner.
+   * - R36
+     - Found in the first whole-circuit run: the squarer loads out_i and
+       not out_q, and moved the imbalance of osc_4m at tt from -0.59% to
+       -0.63%, against a mismatch_imbalance_4m met by 0.02%.
+     - serious
+     - A second squarer on out_q with its clock unused (design notes,
+       section 13.1).
+     - mismatch_imbalance_4m and imbalance at tt (CI): -0.59% at tt in osc_4m, as before the squarer, and mismatch_imbalance_4m -3.99% at 3 sigma of 20 samples, met.

@@ -84,8 +84,9 @@ def ready_after_switch(time, ready, vdd, switch, settle):
 
 def clock_lag(time, out_i, clk, vdd, frequency, dc):
     """Lag of clk_i's rising edges behind I's rising crossings of its mean, in
-    degrees, over the last CLOCK_SPAN of the record. Fails when clk_i misses a
-    cycle or toggles more than once in one."""
+    degrees, over the last CLOCK_SPAN of the record, negative for a lead.
+    Each clock edge is paired with the nearest crossing. Fails when clk_i
+    misses a cycle or toggles more than once in one."""
     tail = time >= time[-1] - CLOCK_SPAN
     time, out_i, clk = time[tail], out_i[tail], clk[tail]
     sine_edges = crossings(time, out_i, dc)
@@ -95,16 +96,18 @@ def clock_lag(time, out_i, clk, vdd, frequency, dc):
                                f"{len(sine_edges)} rising crossings in the last "
                                f"{CLOCK_SPAN * 1e6:g} us")
     period = 1.0 / frequency
-    lags = []
-    for edge in clock_edges:
-        earlier = sine_edges[sine_edges <= edge]
-        if len(earlier) == 0:
-            continue
-        lags.append(edge - earlier[-1])
-    lags = np.array(lags)
-    if len(lags) < MIN_EDGES or abs(len(clock_edges) - len(sine_edges)) > 1 \
-            or lags.max() >= period:
+    nearest = np.abs(clock_edges[:, None] - sine_edges[None, :]).argmin(axis=1)
+    lags = clock_edges - sine_edges[nearest]
+
+    # the first and last edges of the span may have lost their partner
+    inside = (clock_edges > sine_edges[0] - period / 4) & \
+             (clock_edges < sine_edges[-1] + period / 4)
+    paired = nearest[inside]
+    inner = set(range(1, len(sine_edges) - 1))
+    if not inner <= set(paired.tolist()) \
+            or len(np.unique(paired)) != len(paired) \
+            or np.abs(lags[inside]).max() >= period / 4:
         raise MeasurementError(f"clk_i gives {len(clock_edges)} rising edges for "
                                f"{len(sine_edges)} cycles of I in the last "
                                f"{CLOCK_SPAN * 1e6:g} us")
-    return float(360.0 * lags.mean() / period)
+    return float(360.0 * lags[inside].mean() / period)

@@ -178,3 +178,23 @@ def test_cosim_port_warning_fails(tmp_path, capsys):
                         "--logic", "--vdd", "1.8", "--file", str(wave)])
     assert status == 1
     assert "co-simulator" in capsys.readouterr().err
+
+
+def test_clock_lead_is_negative():
+    time = record(30e-6)
+    frequency = 1e6
+    out_i = 1.3 + 0.15 * np.sin(2 * np.pi * frequency * time)
+    clock = square_after(time, frequency, -5.0)
+    lag = clock_lag(time, out_i, clock, VDD, frequency, 1.3)
+    assert lag == pytest.approx(-5.0, abs=360 * frequency * STEP)
+
+
+def test_clock_missing_one_edge_fails():
+    time = record(30e-6)
+    frequency = 4e6
+    out_i = 1.3 + 0.15 * np.sin(2 * np.pi * frequency * time)
+    clock = square_after(time, frequency, 20.0)
+    gap = (time > 25e-6) & (time < 25.25e-6)
+    clock[gap] = 0.0
+    with pytest.raises(MeasurementError, match="rising edges"):
+        clock_lag(time, out_i, clock, VDD, frequency, 1.3)
