@@ -1877,6 +1877,14 @@ the amplitude loop restarts and a clocked clear would leave ready standing
 over a dead output. Because ready is counted on clk_i, it never rises while
 the oscillator is not running.
 
+At the six crossings (``signoff sim runs/crossings.toml osc_1m osc_4m`` on
+this revision, extracted core) the tone runs from 0.749 MHz to 1.321 MHz
+and from 3.04 MHz to 5.38 MHz. Every oscillator row except the two
+typical-corner frequency rows, which do not apply there, is met, and ready
+rises 18.9 us to 34.1 us after enable (ff_high_rc, 1 MHz range, the
+latest) and 10.3 us or more after the amplitude has settled (ss_cold_low_rc,
+4 MHz range). The phase error reads -0.11 deg to 0.09 deg there.
+
 The whole-circuit benches run the RTL itself through ngspice's d_cosim
 with Icarus, clocked by the transistor squarer, and melquad.post prints the
 time at which ready rises and its margin over the amplitude's settling.

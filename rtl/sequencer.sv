@@ -8,11 +8,11 @@
 // settling seen is 10.6 us from enable at the corners and crossings, and
 // 16.2 us in the 200-sample mismatch run at tt (1 MHz range). The clock
 // starts 4 us to 6 us after enable, once the tone has grown past the
-// squarer's hysteresis. The count is 15.6 us at the fastest corner (1.28
-// times nominal) and 24.7 us at the slowest (0.81 times). The synchronisers
-// add two edges after enable in the 1 MHz range, and four after enable in
-// the 4 MHz range or after a range change, so ready comes near 33 us after
-// enable at worst, inside the 40 us start-up time.
+// squarer's hysteresis. The tone runs from 0.75 to 1.34 times nominal over
+// the corners and crossings, so the count lasts 14.9 us to 26.7 us. The
+// synchronisers add two edges after enable in the 1 MHz range, and four
+// after enable in the 4 MHz range or after a range change, so ready comes
+// about 34 us after enable at worst, inside the 40 us start-up time.
 module sequencer #(parameter int unsigned CYCLES_LO = 20, CYCLES_HI = 80)
     (input logic clk, input logic en, input logic range_hi, output logic ready);
 
