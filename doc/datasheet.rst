@@ -272,9 +272,12 @@ drawn area.
 -------
 
 The supply current is read over the last 10 us of each oscillator run,
-with both squarers running. The sequencer's few flip-flops are not in it,
-because the bench runs them as RTL. Power at tt is bound at 4 mW
-(power_1m, power_4m).
+with both squarers running. The sequencer's flip-flops are not in it,
+because the bench runs them as RTL. The flow's power report of the routed
+sequencer gives 9.3 uW at the slow and 13.8 uW at the fast Liberty corner,
+with its 150 ns constraint clock and the flow's default switching activity,
+so it adds under 1% at the 4 MHz range's clock. Power at tt is bound at
+4 mW (power_1m, power_4m).
 
 .. include:: power.rst
 
