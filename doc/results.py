@@ -12,15 +12,17 @@ Every row of the configuration must have figures in the run, and every corner
 must have printed its supply and ready figures, or the script fails."""
 
 import csv
-import re
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT    = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from melquad.mismatch import read_figures
+
 CONFIG  = ROOT / "signoff" / "melquad.toml"
 CORNERS = ("tt", "slow_cold", "fast_hot")
-FIGURE  = re.compile(r"^\s*([a-z0-9_]+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 # where each bench's figures come from
 SOURCE = {
@@ -75,14 +77,7 @@ def values(run):
 def printed(run, bench, corner, names):
     """Figures that one bench's run printed at one corner."""
     folder = Path(run) / "spec" / bench / corner
-    figures = {}
-    for log in ("run.log", "post.log"):
-        path = folder / log
-        if path.exists():
-            for line in path.read_text(errors="replace").splitlines():
-                match = FIGURE.match(line)
-                if match:
-                    figures[match.group(1)] = float(match.group(2))
+    figures = read_figures(folder)
     missing = [name for name in names if name not in figures]
     if missing:
         raise ResultsError(f"{folder} printed no {', '.join(missing)}")
