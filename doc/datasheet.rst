@@ -73,7 +73,8 @@ The IP has the following pins.
    * - en
      - input
      - High runs the oscillator. Low powers it down, holds both nodes at
-       the rail and resets the sequencer
+       the rail and resets the sequencer. Hold it low until vdd is within
+       1.71 V to 1.89 V; en tied to the supply is not supported
    * - range_hi
      - input
      - 1 selects the 4 MHz range and 0 the 1 MHz range. It may change
@@ -89,18 +90,21 @@ The IP has the following pins.
      - Buffered I and Q tones, near 145 mV peak
    * - clk_i
      - output
-     - Square wave from vss to vdd, rising within 8 ns of out_i's rising
-       crossing of its mean
+     - Square wave from vss to vdd, rising within 15.6 ns of out_i's
+       rising crossing of its mean in the 4 MHz range (squarer_delay);
+       7.3 ns at tt (section 6)
    * - ready
      - output
-     - High once the amplitude has settled. It falls at once on a change
-       of range_hi and rises again when the new range has settled
+     - Rises 20 clk_i cycles (1 MHz range) or 80 (4 MHz range) after
+       enable or a change of range_hi, plus two to four synchroniser
+       cycles, and falls at once on a change of range_hi. It is a count
+       and does not sense the amplitude (section 6)
 
 3 Operating conditions
 ----------------------
 
-The figures of section 4 hold under the following conditions, which every
-bench applies.
+The figures of sections 4 and 6 hold under the following conditions, which
+the whole-circuit benches apply.
 
 .. list-table:: Operating conditions
    :header-rows: 1
@@ -118,6 +122,12 @@ bench applies.
      - 0.6 V through 10 kOhm
    * - en and range_hi
      - Driven through 1 kOhm with 2 ns edges
+   * - en at power-up
+     - Low until vdd is within 1.71 V to 1.89 V
+   * - Start
+     - en rises with the supply up and out_i and out_q at their resting
+       level, each load's 1 nF charged; the first enable after power-up is
+       slower (section 6)
    * - out_i and out_q load
      - 2 pF, and 5 kOhm through 1 nF, each
    * - clk_i and ready load
@@ -216,15 +226,25 @@ After en rises, the bias cell holds the nodes for about 5 us while its
 reference and the bias lines settle. It then releases the nodes and kicks
 them in opposite directions, and the start gear of the amplitude loop
 brings the tone to its final amplitude within 11 us of enable at every
-corner. clk_i starts once the tone has passed the squarer's hysteresis of
-about 10 mV. The sequencer counts 20 clock cycles in the 1 MHz range and 80
-in the 4 MHz range, 20 us at the nominal frequencies, and its synchronisers
-add two to four cycles, so ready rises after the amplitude has settled at
-every corner and on every mismatch sample. A change of range_hi clears
-ready without waiting for a clock edge, and the count starts again in the
-new range. The following table gives the times of the run of section 4.
+corner, from the start of section 3. clk_i starts once the tone has passed
+the squarer's hysteresis of about 10 mV. The sequencer counts 20 clock
+cycles in the 1 MHz range and 80 in the 4 MHz range, 20 us at the nominal
+frequencies, and its synchronisers add two to four cycles. ready is this
+count and does not sense the amplitude; from the start of section 3 it
+rose after the amplitude had settled at each corner of CI and on every
+mismatch sample of section 4. A change of range_hi clears ready without waiting for
+a clock edge, and the count starts again in the new range. The following
+table gives the times of the run of section 4. In that run clk_i's lag of
+10.49 deg at tt in the 4 MHz range is 7.3 ns.
 
 .. include:: ready.rst
+
+The first enable after power-up is slower, and no bench runs it. The
+outputs start near vss with their loads' 1 nF uncharged, the amplitude
+loop reads their rising DC as a tone and sets a net loss, and the tone
+dies out once and grows again before it settles. On that start ready has
+been seen to rise more than 40 us after enable, and, at ss, 1.71 V, -40 C
+with low R and C in the 4 MHz range, before the amplitude had settled.
 
 7 Model
 -------

@@ -1875,7 +1875,8 @@ the clk_i domain by two flip-flops. ready falls straight from the pin when
 range_hi differs from its synchronised copy, since the tone can pause while
 the amplitude loop restarts and a clocked clear would leave ready standing
 over a dead output. Because ready is counted on clk_i, it never rises while
-the oscillator is not running.
+the oscillator is not running, provided that en was low while the supply
+came up: the flip-flops are cleared only while en is low.
 
 At the six crossings (``signoff sim runs/crossings.toml osc_1m osc_4m`` on
 this revision, extracted core) the tone runs from 0.749 MHz to 1.321 MHz

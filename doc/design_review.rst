@@ -473,3 +473,25 @@ revision that carries this table, on the extracted core.
      - A second squarer on out_q with its clock unused (design notes,
        section 13.1).
      - mismatch_imbalance_4m and imbalance at tt (CI): -0.59% at tt in osc_4m, as before the squarer, and mismatch_imbalance_4m -3.99% at 3 sigma of 20 samples, met.
+
+The review of the complete IP found R37 to R43, which are not yet taken up
+and are not entered here. A reading of the datasheet against whole-circuit
+runs from power-up, made outside the project's benches, found the following
+fault.
+
+.. list-table:: Review of the datasheet
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its result
+   * - R44
+     - Start-up and ready figures held only from outputs at rest; ready was
+       called a settling flag; clk_i's 8 ns was nominal; en at power-up was
+       unstated.
+     - minor
+     - Datasheet and README state each; en low until vdd is in range.
+     - Documents only.

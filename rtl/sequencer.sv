@@ -12,7 +12,10 @@
 // the corners and crossings, so the count lasts 14.9 us to 26.7 us. The
 // synchronisers add two edges after enable in the 1 MHz range, and four
 // after enable in the 4 MHz range or after a range change, so ready comes
-// about 34 us after enable at worst, inside the 40 us start-up time.
+// about 34 us after enable at worst, inside the 40 us start-up time. That
+// holds for an enable with the outputs at rest; the first enable after
+// power-up settles later (datasheet, section 6). The flip-flops are cleared
+// only while en is low, so en must be held low while the supply comes up.
 module sequencer #(parameter int unsigned CYCLES_LO = 20, CYCLES_HI = 80)
     (input logic clk, input logic en, input logic range_hi, output logic ready);
 

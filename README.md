@@ -2,9 +2,9 @@
 
 Melquad is a transistor-level quadrature sine source on SKY130. It gives I and Q tones at 1 MHz or 4 MHz, selected by a pin, for the calibration of I/Q imbalance in a low-IF receiver. It is a two-CCII quadrature oscillator: two lossless integrators in a loop with one inversion, each a conveyor driving a switched resistor bank and integrating its Z current on a MIM capacitor. A signed loss transconductance, applied equally on node I and node Q, sets the amplitude. Because the loss leads both nodes by the same angle, the conveyors' common excess phase cancels and only the difference between the two stages appears as quadrature error.
 
-Every analog block is transistors. The core (both conveyors, both resistor banks and both integrating capacitors) is drawn in Magic as one common-centroid leaf with node I and node Q shielded from each other, and every bench of the whole circuit simulates its extracted netlist. A transistor comparator with hysteresis squares out_i into clk_i, and a SystemVerilog sequencer clocked by clk_i raises ready once the amplitude has settled; the whole-circuit benches run that RTL inside ngspice through d_cosim and Icarus, and the stock OpenROAD flow places and routes it on sky130hd. A Python model (model/) predicts the frequency, phase error and imbalance of the 4 MHz range from block simulations of the extracted core at each corner, and estimates its phase noise. The datasheet is doc/datasheet.rst.
+Every analog block is transistors. The core (both conveyors, both resistor banks and both integrating capacitors) is drawn in Magic as one common-centroid leaf with node I and node Q shielded from each other, and every bench of the whole circuit simulates its extracted netlist. A transistor comparator with hysteresis squares out_i into clk_i, and a SystemVerilog sequencer clocked by clk_i raises ready a fixed count of clk_i cycles after enable or a change of range; the whole-circuit benches run that RTL inside ngspice through d_cosim and Icarus, and the stock OpenROAD flow places and routes it on sky130hd. A Python model (model/) predicts the frequency, phase error and imbalance of the 4 MHz range from block simulations of the extracted core at each corner, and estimates its phase noise. The datasheet is doc/datasheet.rst.
 
-Every binding row of the specification (transistor, extracted, model and logic) is met at the three corners of CI, and both sign-off configurations end SIGNOFF PASS; the stretch phase-noise row is printed as missed and gates nothing. The open items, each with its figure and reason, are listed in signoff/pending: the conveyor at three crossing corners, the imbalance margin that the budget aimed for, the stretch phase-noise row, the wall time of CI against its 30-minute aim, and a find for the shared tool notes.
+Every binding row of the specification (transistor, extracted, model and logic) is met at the three corners of CI, and both sign-off configurations end SIGNOFF PASS; the stretch phase-noise row is printed as missed and gates nothing. The open items, each with its figure and reason, are listed in signoff/pending: the conveyor at three crossing corners, the imbalance margin that the budget aimed for, the stretch phase-noise row, the first enable after power-up, which no bench runs, and the wall time of CI against its 30-minute aim.
 
 ## 1 Block diagram
 
@@ -42,13 +42,13 @@ The IP has the following pins.
 |---|---|---|
 | vdd | supply | 1.71 V to 1.89 V |
 | vss | ground | |
-| en | input | High runs the oscillator, low powers it down and holds the nodes at the rail |
+| en | input | High runs the oscillator, low powers it down and holds the nodes at the rail. Hold it low until vdd is within 1.71 V to 1.89 V; en tied to the supply is not supported |
 | range_hi | input | 1 selects 4 MHz, 0 selects 1 MHz, and may change while running |
 | iref | input | 10 uA sunk by the bench |
 | vref | input | 0.6 V, gate load only |
 | out_i, out_q | output | Buffered I and Q, for 2 pF and 5 kOhm through 1 nF |
-| clk_i | output | Square wave from vss to vdd, rising within 8 ns of out_i's rising crossing of its mean |
-| ready | output | High once the amplitude has settled; falls at once on a change of range_hi and rises again when the new range has settled |
+| clk_i | output | Square wave from vss to vdd, rising within 15.6 ns of out_i's rising crossing of its mean in the 4 MHz range (squarer_delay); 7.3 ns at tt in the CI run of section 3 |
+| ready | output | Rises 20 clk_i cycles (1 MHz range) or 80 (4 MHz range) after enable or a change of range_hi, plus two to four synchroniser cycles, and falls at once on a change of range_hi. It is a count and does not sense the amplitude |
 
 ## 3 Results
 
@@ -95,7 +95,7 @@ The extracted column is the spec table of the clean-clone `.ci/run` of 2026-12-2
 | servo_zout (project row) | 20 MOhm | 35.7 MOhm (fast_hot) | 35.7 MOhm (fast_hot) | met |
 | ready_margin_1m, ready_margin_4m (project rows) | ready after the settling | not run | 12.8 us, 12.8 us or more (fast_hot) | met |
 | mismatch_ready_margin_1m, _4m (project rows) | ready after the settling, every sample | not run | 15.8 us, 16.8 us or more | met |
-| ready_time_1m, ready_time_4m (project rows) | 40 us | not run | 32.3 us, 31.6 us (slow_cold) | met |
+| ready_time_1m, ready_time_4m (project rows) | 40 us | not run | 32.3 us, 31.6 us (slow_cold) | met from the benches' start; seen past 40 us on the first enable after power-up, which no bench runs (signoff/pending) |
 | ready_clear (project row) | 100 ns | not run | 4.2 ns | met |
 | ready_margin_after_switch (project row) | ready after the settling | not run | 19.0 us or more (fast_hot) | met |
 | squarer_delay (project row, squarer bench) | within 15.6 ns at 4 MHz | 6.4 to 7.6 ns | same bench | met |
@@ -107,7 +107,7 @@ The extracted column is the spec table of the clean-clone `.ci/run` of 2026-12-2
 
 The squarer's bench drives the schematic squarer through the schematic bias and buffer cells and does not use the core, so its figures, from the same CI run, stand in the schematic column. The model predicts the 4 MHz frequency within 0.3% of the transistors at each corner (3.983 MHz against 3.992 MHz at tt). Its phase error reads -0.27 deg against the transistors' -0.04 deg at tt, and its imbalance -0.89% against -0.59%, both within the model's misses recorded in doc/design_notes.rst, section 9.4.
 
-The sequencer is 48 standard cells, 668 um2, on a 60 um by 60 um block routed by the stock flow (`make logic-flow`). In the whole circuit, ready rises 19.8 us to 32.3 us after enable, 12.8 us or more after the amplitude has settled, and falls 4.2 ns after a change of range_hi (CI, extracted core).
+The sequencer is 48 standard cells, 668 um2, on a 60 um by 60 um block routed by the stock flow (`make logic-flow`). In the whole circuit, from the benches' start (en rising with the supply up and the outputs at their resting level, each load's 1 nF charged), ready rises 19.8 us to 32.3 us after enable, 12.8 us or more after the amplitude has settled, and falls 4.2 ns after a change of range_hi (CI, extracted core). The first enable after power-up is slower, and no bench runs it: the amplitude loop reads the outputs' rising DC as a tone, the tone dies out once and grows again and settles later, and ready has been seen to rise more than 40 us after enable, and before the amplitude had settled at ss, 1.71 V, -40 C with low R and C in the 4 MHz range.
 
 The schematic core reads a lower conveyor pole than the extracted one (78.4 MHz against 215 MHz at slow_cold), because the drawn wiring on X and on the unselected bank string adds about 164 fF of X capacitance, whose current the Z mirrors copy as a phase lead (doc/design_notes.rst, section 7.2); the specification sets the pole after extraction. The MIM capacitors are drawn short for the extracted wiring, so the schematic core runs about 5% fast.
 
