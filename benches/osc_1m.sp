@@ -34,19 +34,20 @@ Crd ready 0 20f
 * which no whole-circuit bench runs.
 .options klu
 
-* 50 us: the settling (11 us at most), ready (34 us at most over corners
-* and crossings) and a 10 us window after both.
+* 45 us: the settling (11 us at most), ready (34 us at most over corners
+* and crossings) and a 10 us window after the settling (design notes,
+* section 14).
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save out_i out_q clk_i ready vdd vdd#branch xdut.node_i xdut.node_q xdut.vcm xdut.ctrl
-tran 10n 50u 0 10n
-meas tran supply_a avg i(vdd) from=40u to=50u
-meas tran node_i_avg avg v(xdut.node_i) from=40u to=50u
-meas tran node_q_avg avg v(xdut.node_q) from=40u to=50u
-meas tran rail_avg avg v(xdut.vcm) from=40u to=50u
-meas tran ctrl_avg avg v(xdut.ctrl) from=40u to=50u
+tran 10n 45u 0 10n
+meas tran supply_a avg i(vdd) from=35u to=45u
+meas tran node_i_avg avg v(xdut.node_i) from=35u to=45u
+meas tran node_q_avg avg v(xdut.node_q) from=35u to=45u
+meas tran rail_avg avg v(xdut.vcm) from=35u to=45u
+meas tran ctrl_avg avg v(xdut.ctrl) from=35u to=45u
 let node_i_offset_mv = 1000 * (node_i_avg - rail_avg)
 let node_q_offset_mv = 1000 * (node_q_avg - rail_avg)
 print node_i_offset_mv node_q_offset_mv

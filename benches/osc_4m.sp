@@ -34,20 +34,20 @@ Crd ready 0 20f
 * which no whole-circuit bench runs.
 .options klu
 
-* 55 us: the settling (11 us at most), ready (34 us at most over corners
-* and crossings) and a 10 us window after both. The window's own spread
-* moves the imbalance by about 0.005%.
+* 45 us: the settling (11 us at most), ready (34 us at most over corners
+* and crossings) and a 10 us window after the settling (design notes,
+* section 14).
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save out_i out_q clk_i ready vdd vdd#branch xdut.node_i xdut.node_q xdut.vcm xdut.ctrl
-tran 4n 55u 0 4n
-meas tran supply_a avg i(vdd) from=45u to=55u
-meas tran node_i_avg avg v(xdut.node_i) from=45u to=55u
-meas tran node_q_avg avg v(xdut.node_q) from=45u to=55u
-meas tran rail_avg avg v(xdut.vcm) from=45u to=55u
-meas tran ctrl_avg avg v(xdut.ctrl) from=45u to=55u
+tran 4n 45u 0 4n
+meas tran supply_a avg i(vdd) from=35u to=45u
+meas tran node_i_avg avg v(xdut.node_i) from=35u to=45u
+meas tran node_q_avg avg v(xdut.node_q) from=35u to=45u
+meas tran rail_avg avg v(xdut.vcm) from=35u to=45u
+meas tran ctrl_avg avg v(xdut.ctrl) from=35u to=45u
 let node_i_offset_mv = 1000 * (node_i_avg - rail_avg)
 let node_q_offset_mv = 1000 * (node_q_avg - rail_avg)
 print node_i_offset_mv node_q_offset_mv

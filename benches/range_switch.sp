@@ -9,8 +9,9 @@ Melquad range change while running, 4 MHz to 1 MHz
 Vdd     vdd      0   {vdd}
 Ven     en_src   0   PWL(0 0 1u 0 1.002u {vdd})
 Ren     en_src   en  1k
-* range_hi falls at 45 us, after ready (32 us at most) and a 10 us window.
-Vrange  rh_src   0   PWL(0 {vdd} 45u {vdd} 45.002u 0)
+* range_hi falls at 40 us, after ready (32 us at most) and a 10 us window
+* after the settling.
+Vrange  rh_src   0   PWL(0 {vdd} 40u {vdd} 40.002u 0)
 Rrange  rh_src   range_hi 1k
 Iref    iref_src 0   10u
 Rref    iref     iref_src 1meg
@@ -34,15 +35,15 @@ Crd ready 0 20f
 * .noise, which this bench does not run.
 .options klu
 
-* 50 us after the change: the 1 MHz settling, ready's new rise (about 37 us
-* at most) and a 10 us window.
+* 45 us after the change: the 1 MHz settling, ready's new rise (about 37 us
+* at most) and a 10 us window after the settling.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save out_i out_q clk_i ready vdd vdd#branch
-tran 5n 95u 0 5n
-meas tran supply_a avg i(vdd) from=85u to=95u
+tran 5n 85u 0 5n
+meas tran supply_a avg i(vdd) from=75u to=85u
 let supply_ma = -1000 * supply_a
 let power_mw  = supply_ma * v(vdd)[0]
 print supply_ma power_mw

@@ -1954,3 +1954,148 @@ to converge. The transient then started from a different state, and osc_4m
 at tt settled in 23 us instead of 7.6 us. In the top level every output,
 clk_q too, has a driver, and the settle rows at each corner cover the start
 as it is.
+
+14 Cost of the whole-circuit runs
+---------------------------------
+
+14.1 Where the time goes
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+A clean-clone ``.ci/run`` of the design of section 13 on an 8-core machine
+(2026-12-27) stopped osc_4m at tt, at fast_hot and on two mismatch samples
+at the 30-minute limit of a run, so CI could not finish there. Under CI's
+eight parallel runs osc_1m took 14.7 min to 19.1 min at the three corners
+and osc_4m at slow_cold 26.8 min. The run was ended after 65 minutes, with
+osc_4m's samples 6 to 13 still running.
+
+The following runs of the osc_4m deck at tt, one ngspice thread each, were
+made beside it on the same machine with one to six other runs at a time.
+Times are ngspice's CPU seconds; rows of one group ran together.
+
+.. list-table:: osc_4m at tt, extracted core, 70 us or the first 20 us
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Deck
+     - Length
+     - CPU (s)
+     - Timepoints
+     - Rejected
+     - Iterations
+   * - As in CI (Sparse)
+     - 70 us
+     - 1844
+     - 48361
+     - 11610
+     - 225924
+   * - KLU
+     - 70 us
+     - 1338
+     - 48245
+     - 11537
+     - 225581
+   * - Sparse, sequencer's co-simulation left out
+     - 70 us
+     - 778
+     - 20117
+     - 1528
+     - 101619
+   * - Sparse, co-simulation and both squarers left out
+     - 70 us
+     - 412
+     - 17535
+     - 14
+     - 51679
+   * - As in CI (Sparse)
+     - 20 us
+     - 427
+     - 11598
+     - 2501
+     - 50985
+   * - Iteration limit itl4 = 40
+     - 20 us
+     - 435
+     - 11598
+     - 2501
+     - 50985
+   * - Gear integration
+     - 20 us
+     - 533
+     - 15651
+     - 3698
+     - 60719
+   * - KLU and itl4 = 40
+     - 20 us
+     - 336
+     - 11750
+     - 2548
+     - 52068
+   * - KLU, largest step 8 ns in place of 4 ns
+     - 20 us
+     - 394
+     - 10951
+     - 3113
+     - 62520
+
+Without the squarers the step is the 4 ns ceiling throughout. The
+squarers' own edges add about 2.6 thousand timepoints over the run, and
+the co-simulated sequencer, clocked by clk_i, adds about 28 thousand
+timepoints and ten thousand rejected ones, near 50 and 18 for each edge of
+clk_i: it costs about as much as the rest of the circuit. The rejections are
+not Newton failures, since a higher iteration limit changes nothing. A
+larger largest step and gear integration give more rejections. Two further
+decks were stopped unfinished: the 70 us run with an 8 ns largest step,
+slower than the 4 ns run it started beside, and an input bridge with
+1 ps delays in place of 1 ns.
+
+14.2 What was changed
+~~~~~~~~~~~~~~~~~~~~~
+
+- The three whole-circuit decks use KLU, about a quarter less CPU. KLU
+  breaks .noise, and these decks run none. The figures of osc_4m at tt
+  move by 1e-4 % (imbalance -0.5949% against -0.5950%) and 1e-4 deg.
+- osc_4m and osc_1m run 45 us in place of 70 us and 90 us, and range_switch
+  changes range at 40 us in place of 60 us and ends at 85 us in place of
+  110 us. Each keeps a 10 us window after the latest settling and ends
+  after the latest ready of the corners and crossings (34.1 us, and about
+  37 us after a range change). A first cut at 55 us, 50 us and 95 us ran in
+  a clean-clone CI run on this machine (2026-12-27, stopped after the
+  oscillator runs): osc_1m took 6.5 min to 8.3 min and osc_4m 18.0 min
+  (slow_cold) to 29.9 min (fast_hot) under eight parallel runs, too near
+  the 30-minute limit.
+- The model bench's transient leaves out the sequencer's bridges and
+  co-simulation and holds ready low through 1 MOhm. It compares analog
+  figures only, the bridge reads clk_i without loading it and ready drives
+  nothing in the circuit. osc_4m, osc_1m and range_switch keep the
+  sequencer.
+
+The input bridge itself, not the co-simulation, sets the sequencer's cost:
+the 20 us deck with the bridge and no co-simulator or output bridge takes
+the same 11750 timepoints as the whole deck, against 5683 without the
+bridge, and its delays of 0.1 ns, 1 ns and 10 ns give the same count. The
+cause inside ngspice's event handling is not found.
+
+14.3 Figures against the window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The records of the runs above and of the stopped CI runs were read again by
+melquad.post over the 10 us before 40, 45, 50 and 55 us. A run cut shorter
+is not the same run to the last digit: osc_4m at tt run to 55 us reads an
+imbalance of -0.597596% where the 70 us run read over the same window gives
+-0.597518%.
+
+- osc_4m at tt (Sparse, 70 us): the window before 45 us gives an imbalance
+  of -0.6012% against -0.5949% before 70 us, a phase error of -0.0376 deg
+  against -0.0395 deg, amplitudes 0.03 mV higher and the same frequency to
+  1.4e-4 MHz.
+- osc_1m at the three corners: the window before 45 us moves the imbalance
+  by at most 0.012%, the phase error by 0.005 deg, the amplitudes by
+  0.11 mV and THD by 0.010%.
+- Five mismatch samples of osc_4m at tt, run to 55 us: the window before
+  45 us moves the imbalance by -0.015% to +0.001% on four of them and by
+  -0.047% on sample 2 (1.751% against 1.799%), whose imbalance still grows
+  by about 0.005% a microsecond. mismatch_imbalance_4m, met by about 0.01%
+  at 3 sigma, can therefore move by a few hundredths of a percent with the
+  length of the run alone.
+- clk_i's lag changes by up to 2 deg from one window to the next in either
+  range; it is printed, and no row holds it.

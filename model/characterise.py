@@ -50,10 +50,30 @@ def compose(deck, header, netlist, parameters=None, top_level=False):
     return "\n".join(head + body) + "\n"
 
 
+# The sequencer's bridges and co-simulation, which the model's transient
+# leaves out. Its input bridge doubles the transient's timepoints (design
+# notes, section 14), and the model compares analog figures only: the bridge
+# reads clk_i without loading it, and ready drives nothing in the circuit.
+SEQUENCER = ("aseq_in ", "aseq ", "aseq_out ", ".model seq_in ", ".model sequencer ",
+             ".model seq_out ")
+READY_TIE = "Rready_model ready vss 1meg"
+
+
 def top_level_lines():
-    """The top level, with the project's root in place of $ROOT, which sign-off
-    fills in for its own decks (the sequencer's compiled RTL)."""
-    return TOP_LEVEL.read_text().replace("$ROOT", str(ROOT)).splitlines()
+    """The top level without the sequencer, whose ready pin is held low through
+    1 MOhm."""
+    lines, left_out = [], 0
+    for line in TOP_LEVEL.read_text().splitlines():
+        if line.startswith(SEQUENCER):
+            left_out += 1
+            continue
+        if line.strip().lower() == ".ends melquad":
+            lines.append(READY_TIE)
+        lines.append(line)
+    if left_out != len(SEQUENCER) or READY_TIE not in lines:
+        raise SimulationError(f"{TOP_LEVEL}: the sequencer's lines or .ends melquad "
+                              f"were not found as expected")
+    return lines
 
 
 @dataclass

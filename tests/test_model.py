@@ -243,15 +243,24 @@ def test_schematic_core_without_wiring_fails():
         characterise.wiring(CASES / "schematic_core.spice")
 
 
-def test_oscillator_deck_takes_the_top_level_text_with_the_root(tmp_path):
+def test_oscillator_deck_takes_the_top_level_text_without_the_sequencer(tmp_path):
     text = characterise.compose(characterise.OSCILLATOR, "header.spice", "cells.spice",
                                 top_level=True)
     lines = text.splitlines()
     assert lines[1:3] == [".include header.spice", ".include cells.spice"]
     assert ".subckt melquad" in text
     assert "$ROOT" not in text
-    assert f"{characterise.ROOT}/build/sequencer.vvp" in text
+    assert not [line for line in lines if line.startswith(("aseq", ".model seq"))]
+    assert lines.index(characterise.READY_TIE) + 1 == lines.index(".ends melquad")
     assert characterise.TOP_INCLUDE not in lines
+
+
+def test_top_level_without_the_sequencer_lines_fails(tmp_path, monkeypatch):
+    top = tmp_path / "melquad.spice"
+    top.write_text(".subckt melquad a b\nR1 a b 1k\n.ends melquad\n")
+    monkeypatch.setattr(characterise, "TOP_LEVEL", top)
+    with pytest.raises(SimulationError, match="sequencer"):
+        characterise.top_level_lines()
 
 
 def test_deck_with_its_own_models_fails(tmp_path):
