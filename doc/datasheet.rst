@@ -168,8 +168,10 @@ crossings``).
 
 The following table holds every row of sign-off, the specification's and
 the project's own, as the clean-clone CI run (``.ci/run``) of 2026-12-26 on
-this design revision printed them. It ended SIGNOFF PASS for melquad and
-for melquad_core. The table is typed out by doc/results.py from that run's
+this design revision printed them, with whole-circuit runs of 70 us and
+90 us. It ended SIGNOFF PASS for melquad and for melquad_core. The
+whole-circuit runs are now 45 us long, and on them mismatch_imbalance_4m
+reads -4.065% at 3 sigma, past its limit (CI of 2026-12-27). The table is typed out by doc/results.py from that run's
 spec table, and its last column names the source of each figure: the
 extracted core with every other analog block as its schematic, a block's
 schematic alone, the model, the RTL or the routed block. A row judged at
@@ -306,8 +308,8 @@ so it adds under 1% at the 4 MHz range's clock. Power at tt is bound at
 
 The rows below are not met or not at the margin that the design aimed for,
 and each is listed with its figure in the project's open items
-(signoff/pending), which CI prints. None is a binding row of the corners of
-CI. The attempts on each are recorded in the design notes.
+(signoff/pending), which CI prints. Of the binding rows of the corners of
+CI only mismatch_imbalance_4m is among them, and it fails CI. The attempts on each are recorded in the design notes.
 
 .. list-table:: Open items
    :header-rows: 1
@@ -328,9 +330,10 @@ CI. The attempts on each are recorded in the design notes.
        -40 C with low R and C, against 45 deg and 23%. Three attempts, none
        kept.
    * - Imbalance margin
-     - mismatch_imbalance_4m is met (-3.99% at 3 sigma of the 20
-       samples of CI, -3.70% over 200 samples) but not with the 2% that the
-       budget aimed for. Seven attempts on the Z- path, none kept.
+     - mismatch_imbalance_4m was met on 70 us runs (-3.99% at 3 sigma of
+       the 20 samples of CI, -3.70% over 200 samples) and reads -4.065% on
+       the present 45 us runs, not the 2% that the budget aimed for. Seven
+       attempts on the Z- path, none kept.
    * - Phase noise (stretch)
      - -96.0 to -91.4 dBc/Hz at 100 kHz (model estimate) against -100 dBc/Hz.
        It gates nothing.

@@ -474,10 +474,36 @@ revision that carries this table, on the extracted core.
        section 13.1).
      - mismatch_imbalance_4m and imbalance at tt (CI): -0.59% at tt in osc_4m, as before the squarer, and mismatch_imbalance_4m -3.99% at 3 sigma of 20 samples, met.
 
-The review of the complete IP found R37 to R43, which are not yet taken up
-and are not entered here. A reading of the datasheet against whole-circuit
-runs from power-up, made outside the project's benches, found the following
-fault.
+The review of the complete IP found R37 to R43. R38 is taken up below;
+R37 and R39 to R43 are not yet taken up and are not entered here. "CI" is
+the clean-clone run of the revision that carries this table.
+
+.. list-table:: Review of the complete IP
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its result
+   * - R38
+     - CI's verdict depended on the machine. On an 8-core machine of this
+       project osc_4m at tt and at fast_hot stopped at the 30-minute limit
+       of a run, so CI could not finish.
+     - serious
+     - KLU in the whole-circuit decks; each ends 10 us after the latest
+       settling and after the latest ready (45 us, and 85 us with the range
+       change at 40 us); the model's transient without the sequencer
+       (design notes, section 14). The input bridge, which doubles the
+       whole-circuit runs, is not cut.
+     - CI on the same machine: every run inside its limit, the longest
+       range_switch at fast_hot (26.1 min) and osc_4m at fast_hot
+       (22.1 min); mismatch_imbalance_4m reads -4.065% at 3 sigma on the
+       45 us runs and fails. Open in signoff/pending (ci_wall_time).
+
+A reading of the datasheet against whole-circuit runs from power-up, made
+outside the project's benches, found the following fault.
 
 .. list-table:: Review of the datasheet
    :header-rows: 1

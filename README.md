@@ -4,7 +4,7 @@ Melquad is a transistor-level quadrature sine source on SKY130. It gives I and Q
 
 Every analog block is transistors. The core (both conveyors, both resistor banks and both integrating capacitors) is drawn in Magic as one common-centroid leaf with node I and node Q shielded from each other, and every bench of the whole circuit simulates its extracted netlist. A transistor comparator with hysteresis squares out_i into clk_i, and a SystemVerilog sequencer clocked by clk_i raises ready a fixed count of clk_i cycles after enable or a change of range; the whole-circuit benches run that RTL inside ngspice through d_cosim and Icarus, and the stock OpenROAD flow places and routes it on sky130hd. A Python model (model/) predicts the frequency, phase error and imbalance of the 4 MHz range from block simulations of the extracted core at each corner, and estimates its phase noise. The datasheet is doc/datasheet.rst.
 
-Every binding row of the specification (transistor, extracted, model and logic) is met at the three corners of CI, and both sign-off configurations end SIGNOFF PASS; the stretch phase-noise row is printed as missed and gates nothing. The open items, each with its figure and reason, are listed in signoff/pending: the conveyor at three crossing corners, the imbalance margin that the budget aimed for, the stretch phase-noise row, the first enable after power-up, which no bench runs, and the wall time of CI against its 30-minute aim.
+On the landed benches (70 us and 90 us runs, CI of 2026-12-26 on a faster machine) every binding row of the specification (transistor, extracted, model and logic) is met at the three corners of CI, and both sign-off configurations end SIGNOFF PASS. Those benches do not finish on an 8-core machine of the project, so the whole-circuit runs are now shorter (45 us) and use KLU; on them melquad_core ends SIGNOFF PASS and melquad SIGNOFF FAIL, because mismatch_imbalance_4m reads -4.065% at 3 sigma against 4% (CI of 2026-12-27, doc/design_notes.rst, section 14). Every other row holds there. The stretch phase-noise row is printed as missed and gates nothing. The open items, each with its figure and reason, are listed in signoff/pending: the conveyor at three crossing corners, the imbalance margin that the budget aimed for, the stretch phase-noise row, the first enable after power-up, which no bench runs, and the wall time of CI against its 30-minute aim.
 
 ## 1 Block diagram
 
@@ -52,7 +52,7 @@ The IP has the following pins.
 
 ## 3 Results
 
-The extracted column is the spec table of the clean-clone `.ci/run` of 2026-12-26 on this design revision (SIGNOFF PASS for melquad_core and for melquad, faults 4 of 4 and 1 of 1 caught, 62 min 33 s of wall time on 8 cores), with the drawn core extracted (Magic, capacitance only) in every bench and every other analog block as its schematic. The schematic column is `make schematic` of 2026-12-25 on the revision before the squarer and sequencer (design revision 4e615a4), every bench on the schematic core; it was not run again, because the squarer and sequencer leave the core and its blocks as they were. Figures are the range over the three corners (tt, slow_cold, fast_hot) unless a corner is named. Mismatch rows use 20 fixed-seed samples at tt, on the extracted core only. The datasheet (doc/datasheet.rst) gives every row at each corner with its source.
+The extracted column is the spec table of the clean-clone `.ci/run` of 2026-12-26 on this design revision with the earlier 70 us and 90 us whole-circuit benches (SIGNOFF PASS for melquad_core and for melquad, faults 4 of 4 and 1 of 1 caught, 62 min 33 s of wall time on 8 cores), with the drawn core extracted (Magic, capacitance only) in every bench and every other analog block as its schematic. The schematic column is `make schematic` of 2026-12-25 on the revision before the squarer and sequencer (design revision 4e615a4), every bench on the schematic core; it was not run again, because the squarer and sequencer leave the core and its blocks as they were. Figures are the range over the three corners (tt, slow_cold, fast_hot) unless a corner is named. Mismatch rows use 20 fixed-seed samples at tt, on the extracted core only. The datasheet (doc/datasheet.rst) gives every row at each corner with its source.
 
 | Row | Limit | Schematic (4e615a4) | Extracted | Status (extracted) |
 |---|---|---|---|---|
@@ -64,7 +64,7 @@ The extracted column is the spec table of the clean-clone `.ci/run` of 2026-12-2
 | phase_error_4m | within 3 deg | 0.16 to 0.19 deg | -0.09 to -0.04 deg | met |
 | phase_error_4m_typical (goal) | within 1.5 deg | 0.19 deg | -0.04 deg | met |
 | mismatch_phase_4m | within 3 deg, 3 sigma | not run | -0.44 deg | met |
-| mismatch_imbalance_4m | within 4%, 3 sigma | not run | -3.99% (-3.70% over 200 samples, `make mismatch200`) | met, short of the budget's margin (signoff/pending) |
+| mismatch_imbalance_4m | within 4%, 3 sigma | not run | -3.99% (-3.70% over 200 samples, `make mismatch200`); -4.065% on the 45 us runs of CI of 2026-12-27 | met on the 70 us runs; missed on the present 45 us runs, which fails CI |
 | range_ratio | 3.84 to 4.16 | 4.02 to 4.04 | 4.06 to 4.07 | met |
 | thd_1m | 1% | 0.38% (fast_hot) | 0.41% (slow_cold) | met |
 | thd_4m | 1% | 0.32% (slow_cold) | 0.29% (slow_cold) | met |
