@@ -1203,7 +1203,7 @@ The Python model (package model) predicts the frequency, phase error and
 imbalance of the 4 MHz range and estimates its phase noise from block
 simulations of the extracted core and of the blocks on its nodes. The command
 bench ``model`` makes those simulations at its corner, runs osc_4m's deck on
-the same netlist, measures it with the measurement package, and prints the
+the same netlist without the sequencer (section 14.2), measures it with the measurement package, and prints the
 model beside the transistors. model_frequency holds the model's frequency
 within 3% of the transistors at each corner.
 
