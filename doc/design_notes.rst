@@ -2108,7 +2108,8 @@ The clean-clone ``.ci/run`` of these benches on the same 8-core machine
 osc_4m took 13.1 min to 22.1 min (fast_hot the longest), osc_1m 4.8 min to
 6.8 min, range_switch 17.7 min to 26.1 min (fast_hot) and the model bench
 about 8 min; the 49 whole-circuit runs took 567 run-minutes, against about
-two hours for osc_4m's 23 runs alone before. range_switch at fast_hot keeps
+two hours for osc_4m's 23 runs alone before. The whole ``.ci/run`` took
+1 h 39 min 40 s of wall time and 40310 s of CPU. range_switch at fast_hot keeps
 only 13% of margin under the 30-minute limit, and osc_4m at fast_hot 26%.
 
 It failed one row: mismatch_imbalance_4m reads -4.065% and +3.046% at
