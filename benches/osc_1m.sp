@@ -29,9 +29,9 @@ Rlq acq 0 5k
 Clk clk_i 0 20f
 Crd ready 0 20f
 
-* KLU solves the same matrix as Sparse about a fifth faster here; the
-* figures agree to 1e-4 % and 1e-4 deg (osc_4m at tt). It breaks .noise,
-* which no whole-circuit bench runs.
+* KLU solves the same matrix as Sparse with about a quarter less CPU (osc_4m
+* at tt, design notes, section 14), its figures within 1e-4 % and 1e-4 deg.
+* It breaks .noise, which no whole-circuit bench runs.
 .options klu
 
 * 45 us: the settling (11 us at most), ready (34 us at most over corners

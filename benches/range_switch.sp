@@ -31,8 +31,9 @@ Rlq acq 0 5k
 Clk clk_i 0 20f
 Crd ready 0 20f
 
-* KLU solves the same matrix as Sparse about a fifth faster here; it breaks
-* .noise, which this bench does not run.
+* KLU solves the same matrix as Sparse with about a quarter less CPU (osc_4m
+* at tt, design notes, section 14), its figures within 1e-4 % and 1e-4 deg.
+* It breaks .noise, which no whole-circuit bench runs.
 .options klu
 
 * 45 us after the change: the 1 MHz settling, ready's new rise (about 37 us
