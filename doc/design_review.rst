@@ -476,7 +476,8 @@ revision that carries this table, on the extracted core.
 
 The review of the complete IP found R37 to R43. R38 is taken up below;
 R37 and R39 to R43 are not yet taken up and are not entered here. "CI" is
-the clean-clone run of the revision that carries this table.
+the clean-clone run of 2026-12-27 on the benches that this table describes;
+the commits after it change documents and comments only.
 
 .. list-table:: Review of the complete IP
    :header-rows: 1
