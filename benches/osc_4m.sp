@@ -32,22 +32,28 @@ Crd ready 0 20f
 * KLU solves the same matrix as Sparse with about a quarter less CPU (osc_4m
 * at tt, design notes, section 14), its figures within 1e-4 % and 1e-4 deg.
 * It breaks .noise, which no whole-circuit bench runs.
-.options klu
+* A deck with an XSPICE device (here the sequencer's bridges) runs with a
+* truncation-error tolerance of 1 unless xtrtol is set, against 7 for every
+* deck without one; xtrtol=7 gives back the usual tolerance and halves the
+* run. clk_i's edges are then stepped over, so its lag is read to about
+* 1.5 deg; squarer_delay is held by the squarer's own bench (section 14.5).
+.options klu xtrtol=7
 
-* 45 us: the settling (11 us at most), ready (34 us at most over corners
-* and crossings) and a 10 us window after the settling (design notes,
-* section 14).
+* 70 us: the settling (11 us at most), ready (34 us at most over corners
+* and crossings), and a window late enough that the mismatch samples'
+* imbalance has stopped moving; on 45 us runs it had not (design notes,
+* section 14.3).
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save out_i out_q clk_i ready vdd vdd#branch xdut.node_i xdut.node_q xdut.vcm xdut.ctrl
-tran 4n 45u 0 4n
-meas tran supply_a avg i(vdd) from=35u to=45u
-meas tran node_i_avg avg v(xdut.node_i) from=35u to=45u
-meas tran node_q_avg avg v(xdut.node_q) from=35u to=45u
-meas tran rail_avg avg v(xdut.vcm) from=35u to=45u
-meas tran ctrl_avg avg v(xdut.ctrl) from=35u to=45u
+tran 4n 70u 0 4n
+meas tran supply_a avg i(vdd) from=60u to=70u
+meas tran node_i_avg avg v(xdut.node_i) from=60u to=70u
+meas tran node_q_avg avg v(xdut.node_q) from=60u to=70u
+meas tran rail_avg avg v(xdut.vcm) from=60u to=70u
+meas tran ctrl_avg avg v(xdut.ctrl) from=60u to=70u
 let node_i_offset_mv = 1000 * (node_i_avg - rail_avg)
 let node_q_offset_mv = 1000 * (node_q_avg - rail_avg)
 print node_i_offset_mv node_q_offset_mv

@@ -9,9 +9,7 @@ Melquad range change while running, 4 MHz to 1 MHz
 Vdd     vdd      0   {vdd}
 Ven     en_src   0   PWL(0 0 1u 0 1.002u {vdd})
 Ren     en_src   en  1k
-* range_hi falls at 40 us, after ready (32 us at most) and a 10 us window
-* after the settling.
-Vrange  rh_src   0   PWL(0 {vdd} 40u {vdd} 40.002u 0)
+Vrange  rh_src   0   PWL(0 {vdd} 60u {vdd} 60.002u 0)
 Rrange  rh_src   range_hi 1k
 Iref    iref_src 0   10u
 Rref    iref     iref_src 1meg
@@ -34,17 +32,23 @@ Crd ready 0 20f
 * KLU solves the same matrix as Sparse with about a quarter less CPU (osc_4m
 * at tt, design notes, section 14), its figures within 1e-4 % and 1e-4 deg.
 * It breaks .noise, which no whole-circuit bench runs.
-.options klu
+* A deck with an XSPICE device (here the sequencer's bridges) runs with a
+* truncation-error tolerance of 1 unless xtrtol is set, against 7 for every
+* deck without one; xtrtol=7 gives back the usual tolerance and halves the
+* run. clk_i's edges are then stepped over, so its lag is read to about
+* 1.5 deg; squarer_delay is held by the squarer's own bench (section 14.5).
+.options klu xtrtol=7
 
-* 45 us after the change: the 1 MHz settling, ready's new rise (about 37 us
-* at most) and a 10 us window after the settling.
+* range_hi falls at 60 us, after ready (34 us at most) and the 4 MHz tone's
+* settled window; 50 us after it hold the 1 MHz settling, ready's new rise
+* (about 37 us at most) and a 10 us window after the settling.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save out_i out_q clk_i ready vdd vdd#branch
-tran 5n 85u 0 5n
-meas tran supply_a avg i(vdd) from=75u to=85u
+tran 5n 110u 0 5n
+meas tran supply_a avg i(vdd) from=100u to=110u
 let supply_ma = -1000 * supply_a
 let power_mw  = supply_ma * v(vdd)[0]
 print supply_ma power_mw

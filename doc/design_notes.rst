@@ -2041,7 +2041,10 @@ Without the squarers the step is the 4 ns ceiling throughout. The
 squarers' own edges add about 2.6 thousand timepoints over the run, and
 the co-simulated sequencer, clocked by clk_i, adds about 28 thousand
 timepoints and ten thousand rejected ones, near 50 and 18 for each edge of
-clk_i: it costs about as much as the rest of the circuit. The rejections are
+clk_i: it costs about as much as the rest of the circuit. Section 14.5 finds
+that the sequencer's devices cost this through the truncation-error
+tolerance that ngspice gives a deck with XSPICE devices, not through their
+own work. The rejections are
 not Newton failures, since a higher iteration limit changes nothing. A
 larger largest step and gear integration give more rejections. Two further
 decks were stopped unfinished: the 70 us run with an 8 ns largest step,
@@ -2072,8 +2075,9 @@ slower than the 4 ns run it started beside, and an input bridge with
 The input bridge itself, not the co-simulation, sets the sequencer's cost:
 the 20 us deck with the bridge and no co-simulator or output bridge takes
 the same 11750 timepoints as the whole deck, against 5683 without the
-bridge, and its delays of 0.1 ns, 1 ns and 10 ns give the same count. The
-cause inside ngspice's event handling is not found.
+bridge, and its delays of 0.1 ns, 1 ns and 10 ns give the same count. Its
+cause, found later, is in section 14.5; the shorter runs of this section
+were then given up.
 
 14.3 Figures against the window
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2120,3 +2124,116 @@ and melquad_core holds. The samples' imbalance has not stopped moving at
 the length of the run alone moves. The row is not listed as open, since it
 was met; the change of design that gives the imbalance its margin (R37) is
 what mends it.
+
+14.5 The truncation-error tolerance of a deck with XSPICE devices
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A small deck reproduces the cost of section 14.1 without the oscillator:
+two chains of three kit inverters (1 um and 2 um wide, L = 0.15 um) squaring
+4 MHz sines in quadrature into 30 fF each, 20 us with a 4 ns largest step,
+tt. ngspice 45 gives these counts:
+
+.. list-table:: Two inverter chains, 20 us
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Deck
+     - Timepoints
+     - Rejected
+   * - No XSPICE device
+     - 5647
+     - 393
+   * - An input bridge on one chain's output
+     - 12143
+     - 2740
+   * - The bridge with its input tied to the supply
+     - 12250
+     - 2776
+   * - An analog gain block in place of the bridge
+     - 12104
+     - 2710
+   * - No XSPICE device, trtol = 1
+     - 12356
+     - 2812
+   * - The bridge, trtol = 7 set
+     - 12143
+     - 2740
+   * - The bridge, xtrtol = 3
+     - 9996
+     - 1874
+   * - The bridge, xtrtol = 7
+     - 5528
+     - 326
+
+Any XSPICE device, even a bridge whose input never moves or a block with
+no events, doubles the run, and trtol = 1 does the same without one. So a
+deck that holds an XSPICE device runs with a truncation-error tolerance of
+1 in place of the usual 7; trtol does not change that, and xtrtol sets it.
+The step then resolves every fast edge, of both squarers, not only the
+bridged clk_i, which is the 50 timepoints an edge of section 14.1. The
+bridge's own events cost nothing that can be seen.
+
+Every deck of the project without an XSPICE device (the block benches and,
+since section 14.2, the model's transient) runs at 7. The whole-circuit
+decks now set xtrtol = 7 as well, and go back to 70 us (osc_4m), 90 us
+(osc_1m) and 110 us with the change at 60 us (range_switch), with KLU, so
+that the mismatch samples are read after their imbalance has stopped
+moving (section 14.3).
+
+osc_4m, 70 us, KLU, one ngspice thread, run beside six others on the same
+8-core machine (2026-12-27):
+
+.. list-table:: osc_4m at 70 us against the tolerance
+   :header-rows: 1
+   :widths: 28 18 18 18
+
+   * - Figure
+     - tt, xtrtol 1
+     - tt, xtrtol 3
+     - tt, xtrtol 7
+   * - CPU (s)
+     - 1338
+     - 1021
+     - 671
+   * - Frequency (MHz)
+     - 3.99161
+     - 3.99174
+     - 3.99122
+   * - Amplitude I, Q (mV)
+     - 145.343, 146.211
+     - 145.340, 146.208
+     - 145.340, 146.208
+   * - Phase error (deg)
+     - -0.0394
+     - -0.0404
+     - -0.0400
+   * - Imbalance (%)
+     - -0.5950
+     - -0.5956
+     - -0.5953
+   * - THD I, Q (%)
+     - 0.156, 0.112
+     - 0.156, 0.114
+     - 0.155, 0.113
+   * - Settling (us)
+     - 7.559
+     - 7.565
+     - 7.531
+   * - ready after enable (us)
+     - 25.376
+     - 25.379
+     - 25.381
+   * - clk_i's lag (deg)
+     - 11.07
+     - 11.86
+     - 9.61
+
+The oscillator's figures move by at most 4e-4 MHz, 0.003 mV, 0.001 deg,
+0.0003% of imbalance, 0.001% of THD and 0.03 us, inside the fit's
+tolerance and far inside every row's margin. clk_i's lag moves by 1.5 deg,
+since its edges are now stepped over: on the inverter deck xtrtol = 7 moves
+the crossings of the bridged output by -165 ps on average and by up to
+2.0 ns. The lag is printed and held by no row; squarer_delay comes from the
+squarer's own bench, which runs at 7 with a 0.5 ns largest step. osc_4m at
+fast_hot and on mismatch samples 2 and 20 took 604 s to 671 s at
+xtrtol = 7.

@@ -47,11 +47,17 @@ Cw_clk_q clk_q vss 10f
 * The sequencer is its RTL, run by Icarus through ngspice's code-model
 * bridges. The input bridge has one threshold at mid-supply, because a band
 * between two thresholds reads as unknown, and 0 to x to 1 is two rising
-* edges to the RTL, which then counts each clock edge twice.
+* edges to the RTL, which then counts each clock edge twice. Its delay is
+* 1 ps, not ngspice's 1 ns: Icarus runs at the end of each solved step, up to
+* the bridge's input events, and cannot go back; an event 1 ns after the last
+* accepted point could lie past the end of a step that the truncation-error
+* check then cut back, and ngspice stops that with a time reversal error
+* (design notes, section 14.5). The standard cells' own delay of about
+* 0.1 ns is not modelled either way.
 aseq_in [clk_i en range_hi] [clk_d en_d range_hi_d] seq_in
 aseq [clk_d en_d range_hi_d] [ready_d] sequencer
 aseq_out [ready_d] [ready] seq_out
-.model seq_in    adc_bridge(in_low=0.9 in_high=0.9)
+.model seq_in    adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1e-12 fall_delay=1e-12)
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"]
 .model seq_out   dac_bridge(out_low=0 out_high={vdd} t_rise=2n t_fall=2n)
 
