@@ -29,14 +29,10 @@ Rlq acq 0 5k
 Clk clk_i 0 20f
 Crd ready 0 20f
 
-* KLU solves the same matrix as Sparse with about a quarter less CPU (osc_4m
-* at tt, design notes, section 14), its figures within 1e-4 % and 1e-4 deg.
-* It breaks .noise, which no whole-circuit bench runs.
-* A deck with an XSPICE device (here the sequencer's bridges) runs with a
-* truncation-error tolerance of 1 unless xtrtol is set, against 7 for every
-* deck without one; xtrtol=7 gives back the usual tolerance and halves the
-* run. clk_i's edges are then stepped over, so its lag is read to about
-* 1.5 deg; squarer_delay is held by the squarer's own bench (section 14.5).
+* KLU: a quarter less CPU; it breaks .noise, which this deck does not run.
+* xtrtol=7: the sequencer's XSPICE devices set the truncation tolerance to
+* 1, against 7 in every other deck; 7 halves the run and steps over clk_i's
+* edges (its lag to about 1.5 deg). Design notes, sections 14.2 and 14.5.
 .options klu xtrtol=7
 
 * 70 us: the settling (11 us at most), ready (34 us at most over corners

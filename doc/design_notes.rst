@@ -2234,6 +2234,63 @@ tolerance and far inside every row's margin. clk_i's lag moves by 1.5 deg,
 since its edges are now stepped over: on the inverter deck xtrtol = 7 moves
 the crossings of the bridged output by -165 ps on average and by up to
 2.0 ns. The lag is printed and held by no row; squarer_delay comes from the
-squarer's own bench, which runs at 7 with a 0.5 ns largest step. osc_4m at
-fast_hot and on mismatch samples 2 and 20 took 604 s to 671 s at
-xtrtol = 7.
+squarer's own bench, which runs at 7 with a 0.5 ns largest step.
+
+At fast_hot the same two runs read 5.03602 MHz against 5.03499 MHz, an
+imbalance of -0.7050% against -0.7059%, a phase error of -0.0872 deg
+against -0.0877 deg and THD within 0.002%, for 2026 s of CPU against 671 s.
+Mismatch sample 20, the one furthest from the mean, reads -3.2277% at
+xtrtol = 1 and -3.2254% at 7.
+
+Every run at xtrtol = 7 with the bridges as before printed ngspice's
+"time reversal" error from the co-simulation once or twice, which voids the
+run: osc_4m at tt and fast_hot and on samples 2 and 20, range_switch at tt
+and 9 of the 21 runs of osc_1m at tt. The co-simulator runs when a step has
+been solved, up to the input events inside the step, and cannot go back.
+The input bridge posted each edge 1 ns after the accepted point where it
+saw it, and when the truncation check then cut the step back to less than
+1 ns, the next step ended before the time that Icarus had reached (by
+0.6 ns to 0.7 ns each time). At xtrtol = 1 the steps at an edge are tens
+of picoseconds and are not cut back there, so the fault never showed. The
+input bridge's delay is now 1 ps, so a step would have to be cut back to
+under 1 ps; the sequencer's standard cells are not modelled to that
+accuracy either way. With it, osc_4m at tt (587 s) and on sample 4 and
+range_switch at tt (765 s, 110 us) ran without the error. osc_4m at tt
+reads as before to 0.0005% of imbalance and 0.0003 deg; ready's rise moves
+by 1 ns, and its fall after a change of range_hi, 1 ns earlier, reads
+3.13 ns at tt against 4.16 ns in CI of 2026-12-26.
+
+Against the deck as it ran in CI of 2026-12-26 (Sparse, tolerance 1, 1 ns
+bridge; 1844 s), the present one (KLU, xtrtol = 7, 1 ps bridge; 587 s)
+reads osc_4m at tt within 0.0002% of imbalance (-0.5947% against
+-0.5949%), 0.0003 deg of phase error, 4e-4 MHz, 0.002 mV of amplitude,
+0.001% of THD and 0.03 us of settling: about a third of the CPU time for
+the same figures.
+
+14.6 The clean-clone run on the present benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone ``.ci/run`` of these benches (70 us, 90 us and 110 us, KLU,
+xtrtol = 7, 1 ps input bridge) on the same 8-core machine (2026-12-27), with
+an empty HOME, ended SIGNOFF PASS for melquad_core and for melquad, with
+spec 57 of 57, faults 4 of 4 and 1 of 1 caught and 232 pytest tests passed.
+No run printed a time reversal. It took 1 h 10 min 6 s of wall time and
+27499 s of CPU. Under eight parallel runs osc_4m took 7.0 min to 10.8 min,
+osc_1m 3.4 min to 5.8 min, range_switch 10.6 min to 11.0 min and the model
+bench 10 min at each corner; the 49 whole-circuit runs took 342 run-minutes.
+
+mismatch_imbalance_4m reads -3.985% and +3.013% at 3 sigma (mean -0.486%),
+against -3.99% and +3.01% in CI of 2026-12-26. Against that run's table
+(doc/results.rst) the figures move by about 0.001 deg of phase error at
+most, 0.003% of THD, 0.15 us of settling (osc_1m at fast_hot, 7.35 us to
+7.50 us), 0.4 us of ready's margin and 0.02 points of the model's frequency
+error; amplitudes, frequencies and power agree to the table's digits. The
+envelope's variation, a few hundredths of a percent against 2%, moves by up
+to 0.027%, and ready_clear reads 3.13 ns to 3.25 ns against 4.14 ns to
+4.16 ns, from the bridge's 1 ps.
+
+Against the budget (the architecture's section 5): each run now takes at
+most 11.0 min against the 31 min of the longest before, about a third; the
+whole run, estimated at two and a half hours for the landed benches on this
+machine, is at about half. The 342 run-minutes would need nearly three
+hours on two cores, so ci_wall_time stays open.

@@ -476,8 +476,8 @@ revision that carries this table, on the extracted core.
 
 The review of the complete IP found R37 to R43. R38 is taken up below;
 R37 and R39 to R43 are not yet taken up and are not entered here. "CI" is
-the clean-clone run of 2026-12-27 on the benches that this table describes;
-the commits after it change documents and comments only.
+the last clean-clone run of 2026-12-27, on the benches that this table
+describes.
 
 .. list-table:: Review of the complete IP
    :header-rows: 1
@@ -493,15 +493,23 @@ the commits after it change documents and comments only.
        project osc_4m at tt and at fast_hot stopped at the 30-minute limit
        of a run, so CI could not finish.
      - serious
-     - KLU in the whole-circuit decks; each ends 10 us after the latest
-       settling and after the latest ready (45 us, and 85 us with the range
-       change at 40 us); the model's transient without the sequencer
-       (design notes, section 14). The input bridge, which doubles the
-       whole-circuit runs, is not cut.
-     - CI on the same machine: every run inside its limit, the longest
-       range_switch at fast_hot (26.1 min) and osc_4m at fast_hot
-       (22.1 min); mismatch_imbalance_4m reads -4.065% at 3 sigma on the
-       45 us runs and fails. Open in signoff/pending (ci_wall_time).
+     - KLU in the whole-circuit decks, and xtrtol = 7: their XSPICE
+       devices had set the truncation-error tolerance to 1, which
+       doubled each run; the sequencer's input bridge at 1 ps, so that
+       the co-simulation no longer runs ahead of a step that is then
+       cut back (a time reversal error); the model's transient without
+       the sequencer (design notes, section 14). Runs cut to 45 us were
+       tried and given up: the mismatch samples' imbalance still moved,
+       and mismatch_imbalance_4m read -4.065%.
+     - osc_4m at tt, 70 us, one thread: 1844 s of CPU before, 587 s
+       after, the imbalance within 0.0002%, the phase error 0.0003 deg
+       and the frequency 0.01%. CI on the same machine: SIGNOFF PASS
+       for melquad and melquad_core, every run inside 11.0 min
+       (range_switch at tt; osc_4m at most 10.8 min), 342 run-minutes
+       for the 49 whole-circuit runs and 1 h 10 min of wall time,
+       against an estimated two and a half hours before: each run at
+       about a third, the whole run at about half. Open in
+       signoff/pending (ci_wall_time).
 
 A reading of the datasheet against whole-circuit runs from power-up, made
 outside the project's benches, found the following fault.
