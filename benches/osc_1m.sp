@@ -36,8 +36,8 @@ Crd ready 0 20f
 .options klu xtrtol=7
 
 * 90 us: the settling, ready (34 us at most over corners and crossings),
-* and a window late enough that the mismatch samples' imbalance has stopped
-* moving (design notes, section 14.3).
+* and a window well after 45 us, where the mismatch samples' imbalance
+* still moved (design notes, section 14.3).
 .control
 set num_threads=1
 set wr_singlescale

@@ -36,9 +36,8 @@ Crd ready 0 20f
 .options klu xtrtol=7
 
 * 70 us: the settling (11 us at most), ready (34 us at most over corners
-* and crossings), and a window late enough that the mismatch samples'
-* imbalance has stopped moving; on 45 us runs it had not (design notes,
-* section 14.3).
+* and crossings), and a window well after 45 us, where the mismatch
+* samples' imbalance still moved (design notes, section 14.3).
 .control
 set num_threads=1
 set wr_singlescale

@@ -2177,8 +2177,8 @@ Every deck of the project without an XSPICE device (the block benches and,
 since section 14.2, the model's transient) runs at 7. The whole-circuit
 decks now set xtrtol = 7 as well, and go back to 70 us (osc_4m), 90 us
 (osc_1m) and 110 us with the change at 60 us (range_switch), with KLU, so
-that the mismatch samples are read after their imbalance has stopped
-moving (section 14.3).
+that the mismatch samples are read well after 45 us, where their imbalance
+still moved (section 14.3).
 
 osc_4m, 70 us, KLU, one ngspice thread, run beside six others on the same
 8-core machine (2026-12-27):
@@ -2242,16 +2242,17 @@ against -0.0877 deg and THD within 0.002%, for 2026 s of CPU against 671 s.
 Mismatch sample 20, the one furthest from the mean, reads -3.2277% at
 xtrtol = 1 and -3.2254% at 7.
 
-Every run at xtrtol = 7 with the bridges as before printed ngspice's
-"time reversal" error from the co-simulation once or twice, which voids the
-run: osc_4m at tt and fast_hot and on samples 2 and 20, range_switch at tt
-and 9 of the 21 runs of osc_1m at tt. The co-simulator runs when a step has
+Runs at xtrtol = 7 with the bridges as before printed ngspice's "time
+reversal" error from the co-simulation once or twice, which voids a run:
+every osc_4m run (tt, fast_hot and samples 1, 2, 3 and 20), range_switch
+at tt and 9 of the 21 runs of osc_1m at tt. The co-simulator runs when a step has
 been solved, up to the input events inside the step, and cannot go back.
 The input bridge posted each edge 1 ns after the accepted point where it
 saw it, and when the truncation check then cut the step back to less than
 1 ns, the next step ended before the time that Icarus had reached (by
 0.6 ns to 0.7 ns each time). At xtrtol = 1 the steps at an edge are tens
-of picoseconds and are not cut back there, so the fault never showed. The
+of picoseconds, far under 1 ns, and no run at xtrtol = 1 that was read
+(the CI runs of 2026-12-27 on 45 us benches among them) printed it. The
 input bridge's delay is now 1 ps, so a step would have to be cut back to
 under 1 ps; the sequencer's standard cells are not modelled to that
 accuracy either way. With it, osc_4m at tt (587 s) and on sample 4 and
