@@ -29,10 +29,7 @@ Rlq acq 0 5k
 Clk clk_i 0 20f
 Crd ready 0 20f
 
-* KLU: a quarter less CPU; it breaks .noise, which this deck does not run.
-* xtrtol=7: the sequencer's XSPICE devices set the truncation tolerance to
-* 1, against 7 in every other deck; 7 halves the run and steps over clk_i's
-* edges (its lag to about 1.5 deg). Design notes, sections 14.2 and 14.5.
+* KLU and xtrtol=7, for the reasons given in osc_4m.sp.
 .options klu xtrtol=7
 
 * range_hi falls at 60 us, after ready (34 us at most) and the 4 MHz tone's
