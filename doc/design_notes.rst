@@ -2295,3 +2295,13 @@ most 11.0 min against the 31 min of the longest before, about a third; the
 whole run, estimated at two and a half hours for the landed benches on this
 machine, is at about half. The 342 run-minutes would need nearly three
 hours on two cores, so ci_wall_time stays open.
+
+A second clean-clone ``.ci/run`` on the same benches, after comments and
+documents only had changed (2026-12-27), ended the same way: SIGNOFF PASS
+for both, spec 57 of 57, faults 4 of 4 and 1 of 1, 232 pytest tests,
+mismatch_imbalance_4m at -3.985%, and no time reversal. It took 1 h 1 min
+39 s of wall time and 24786 s of CPU; osc_4m took 7.6 min to 9.7 min
+(fast_hot the longest), osc_1m 3.1 min to 5.1 min, range_switch 8.0 min
+to 9.6 min and the model 8 min to 9 min, 316 run-minutes for the
+whole-circuit runs. Only comments had changed, so the spread between the two
+runs is the machine's, not the benches'.

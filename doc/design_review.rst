@@ -504,12 +504,11 @@ describes.
      - osc_4m at tt, 70 us, one thread: 1844 s of CPU before, 587 s
        after, the imbalance within 0.0002%, the phase error 0.0003 deg
        and the frequency 0.01%. CI on the same machine: SIGNOFF PASS
-       for melquad and melquad_core, every run inside 11.0 min
-       (range_switch at tt; osc_4m at most 10.8 min), 342 run-minutes
-       for the 49 whole-circuit runs and 1 h 10 min of wall time,
-       against an estimated two and a half hours before: each run at
-       about a third, the whole run at about half. Open in
-       signoff/pending (ci_wall_time).
+       for melquad and melquad_core, every run inside 9.7 min (osc_4m
+       at fast_hot), 316 run-minutes for the 49 whole-circuit runs and
+       1 h 2 min of wall time, against an estimated two and a half
+       hours before: each run at about a third, the whole run at about
+       half. Open in signoff/pending (ci_wall_time).
 
 A reading of the datasheet against whole-circuit runs from power-up, made
 outside the project's benches, found the following fault.

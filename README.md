@@ -125,7 +125,7 @@ The project needs the `signoff` sign-off command, xschem, ngspice (with its XSPI
 make check
 ```
 
-It netlists the xschem cells into build/, compiles the sequencer's RTL for d_cosim (build/sequencer.vvp), draws the core with Magic (`make layout`), runs the pytest tests of the measurement, plot and model code, prints signoff/pending and runs `signoff run signoff/melquad_core.toml` (DRC, LVS, extraction and the core's pole row) and `signoff run signoff/melquad.toml` (every row of the whole circuit and of the model on the extracted core, the squarer's bench, the sequencer's testbench, reset test and OpenROAD flow, and the planted faults). `make logic-bench` and `make logic-flow` run the sequencer's two command benches alone. The clean-clone `.ci/run` of 2026-12-27 took 1 h 10 min of wall time on 8 cores, its longest run 11.0 min (doc/design_notes.rst, section 14.6). One bench at one corner runs with:
+It netlists the xschem cells into build/, compiles the sequencer's RTL for d_cosim (build/sequencer.vvp), draws the core with Magic (`make layout`), runs the pytest tests of the measurement, plot and model code, prints signoff/pending and runs `signoff run signoff/melquad_core.toml` (DRC, LVS, extraction and the core's pole row) and `signoff run signoff/melquad.toml` (every row of the whole circuit and of the model on the extracted core, the squarer's bench, the sequencer's testbench, reset test and OpenROAD flow, and the planted faults). `make logic-bench` and `make logic-flow` run the sequencer's two command benches alone. The last clean-clone `.ci/run` (2026-12-27) took 1 h 1 min 39 s of wall time and 24786 s of CPU on 8 cores, its longest run 9.7 min (doc/design_notes.rst, section 14.6). One bench at one corner runs with:
 
 ```
 make bench BENCH=osc_4m CORNER=tt
